@@ -5,22 +5,25 @@
 .include benches/parts/torcol_testbench.spice
 .include benches/parts/torcol_clocking.spice
 .include benches/parts/torcol_sequencer_cosim.spice
+.include benches/parts/torcol_hits.spice
 
 * -----------------------------------------------------------------------------
 * Stimulus
 * -----------------------------------------------------------------------------
 
-.param dvfirst = 13.3m
-.param dvstep  = 0.646m
-.param steps   = 36
+* One pulse per conversion between the previous HOLD and this AZ. Its
+* current comes from the calibrated polynomial of the intended column step,
+* which rises by 1 mV per conversion from 16.5 mV, so the 32 conversions
+* cover codes 8 to 23 twice each. The codes are judged against the column's
+* measured step, and the spacing of the measured steps is a figure of its own.
+.param dvfirst = 16.5
+.param dvstep  = 1
+.param steps   = 32
 
-* One pulse per conversion between the previous HOLD and this AZ, its
-* height rising by one step per conversion. The bench pixel's gain rises with
-* the hit, so the column moves over about 14 to 52 mV at typical, codes 6
-* to 25, with steps of 0.9 to 1.3 mV. The codes are judged against the
-* column's measured step.
 VWINDOW  window 0 pulse(0 1 {tconv0-35n} 0.5n 0.5n 4n 200n)
-BHIT     photodiode 0 i = {kq} * ({dvfirst} + {dvstep}*floor((time - {tconv0} + 40n)/200n)) * v(window)
+BLEVEL   level  0 v = {dvfirst} + {dvstep}*floor((time - {tconv0} + 40n)/200n)
+BHIT     photodiode 0 i = 1u * v(window) * ({hit0} + {hit1}*v(level)
++        + {hit2}*v(level)*v(level) + {hit3}*v(level)*v(level)*v(level))
 
 VTEST  test  0 0
 VSTEP  vstep 0 0
@@ -49,6 +52,8 @@ linearize v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let half     = vdd_level / 2
 let seen     = vector(32)*0
 let previous = -1
+let lastdv = -1
+let spread = 0
 let reversals = 0
 let k = 0
 while k lt conversions
@@ -70,6 +75,13 @@ while k lt conversions
     let reversals = reversals + 1
   end
   let previous = code
+  if k gt 0
+    let deviation = abs(dvmv - lastdv - 1)*100
+    if deviation gt spread
+      let spread = deviation
+    end
+  end
+  let lastdv = dvmv
   echo "conversion $&k input $&dvmv mV code $&code"
   let k = k + 1
 end
@@ -83,6 +95,7 @@ while c le 23
 end
 echo "missing_codes = $&missing"
 echo "reversals = $&reversals"
+echo "step_spread_pct = $&spread"
 .endc
 
 .end

@@ -2,15 +2,73 @@
 * torcol_bias.spice         Cascode bias, VCM, column sink, power-down
 * =============================================================================
 
+* -----------------------------------------------------------------------------
+* Bias block
+* -----------------------------------------------------------------------------
+
+* The buffers sit in their own subcircuits with the feedback taken through
+* SENSE, so that the stability bench can open their loops.
 .subckt torcol_bias VDD VSS IBIAS PWR_ON COL VBN VBNC VBP VBPC VBCOL VCM VCMC
+XCORE    VDD VSS IBIAS PWR_ON COL VBN VBNC VBP VBPC VBCOL VCM VCMC
++        power_off vcm_ref vcmc_ref                          torcol_bias_core
+XVCM     VDD VSS VBN power_off vcm_ref VCM VCM               torcol_bias_vcm
+XVCMC    VDD VSS VBP vcmc_ref VCMC VCMC                      torcol_bias_vcmc
+.ends torcol_bias
+
+* -----------------------------------------------------------------------------
+* VCM buffer
+* -----------------------------------------------------------------------------
+
+.subckt torcol_bias_vcm VDD VSS VBN POWER_OFF REF OUT SENSE
+XMVT     vcm_tail  VBN       VSS       VSS  sg13_lv_nmos w=1u    l=1u    ng=1
++        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ half-unit tail, 5 uA
+XMV1     vcm_mir   REF       vcm_tail  VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2
++        ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u          $ wide pair keeps the tail above 0.15 V
+XMV2     OUT       SENSE     vcm_tail  VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2
++        ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u          $ matched to XMV1
+* The mirror hangs from its own power switch. With the mirror on VDD, the
+* wide pair leaks 75 nA into the VCM clamp at fast.
+XMVS     vcm_top   POWER_OFF VDD       VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
++        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ power switch, 10 mV drop
+XMV3     vcm_mir   vcm_mir   vcm_top   VDD  sg13_lv_pmos w=2u    l=1u    ng=1
++        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ mirror, long for low systematic offset
+XMV4     OUT       vcm_mir   vcm_top   VDD  sg13_lv_pmos w=2u    l=1u    ng=1
++        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ matched to XMV3
+XCVCM    OUT       VSS       cap_cmim  w=14u l=14u                 $ 0.3 pF, takes the CMFB refresh charge
+.ends torcol_bias_vcm
+
+* -----------------------------------------------------------------------------
+* VCMC buffer
+* -----------------------------------------------------------------------------
+
+.subckt torcol_bias_vcmc VDD VSS VBP REF OUT SENSE
+XMKT     vcmc_tail VBP       VDD       VDD  sg13_lv_pmos w=1.5u  l=1u    ng=1
++        ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u          $ quarter-unit tail, 2.5 uA
+XMK1     vcmc_mir  REF       vcmc_tail VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1
++        ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u          $ pair
+XMK2     OUT       SENSE     vcmc_tail VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1
++        ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u          $ matched to XMK1
+XMK3     vcmc_mir  vcmc_mir  VSS       VSS  sg13_lv_nmos w=1u    l=1u    ng=1
++        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ mirror
+XMK4     OUT       vcmc_mir  VSS       VSS  sg13_lv_nmos w=1u    l=1u    ng=1
++        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ matched to XMK3
+XCVCMC   OUT       VSS       cap_cmim  w=14u l=14u                 $ 0.3 pF, takes the clamp charge
+.ends torcol_bias_vcmc
+
+* -----------------------------------------------------------------------------
+* References, sink and power-down
+* -----------------------------------------------------------------------------
+
+.subckt torcol_bias_core VDD VSS IBIAS PWR_ON COL VBN VBNC VBP VBPC VBCOL VCM VCMC
++ POWER_OFF VCM_REF VCMC_REF
 
 * -----------------------------------------------------------------------------
 * Power-down control
 * -----------------------------------------------------------------------------
 
-XMOFFN   power_off PWR_ON    VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMOFFN   POWER_OFF PWR_ON    VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u          $ minimum inverter
-XMOFFP   power_off PWR_ON    VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMOFFP   POWER_OFF PWR_ON    VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 +        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ minimum inverter
 
 * -----------------------------------------------------------------------------
@@ -91,68 +149,32 @@ XMCOL    COL       VBCOL     VSS       VSS  sg13_lv_nmos w=5u    l=4u    ng=5
 * the injected current holds VCM within a few tens of mV.
 XMREFS   ref_src   VBP       VDD       VDD  sg13_lv_pmos w=1.5u  l=1u    ng=1
 +        ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u          $ quarter-unit source, 2.5 uA
-XMREFC   vcm_ref   VBPC      ref_src   VDD  sg13_lv_pmos w=1.5u  l=0.5u  ng=1
+XMREFC   VCM_REF   VBPC      ref_src   VDD  sg13_lv_pmos w=1.5u  l=0.5u  ng=1
 +        ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u          $ quarter-unit cascode
-XMREFT   ref_top   power_off VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMREFT   ref_top   POWER_OFF VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 +        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ divider power switch, 5 kOhm against 480 kOhm
 XR1      ref_top   ref_1     VSS  rppd w=0.5u l=144u      $ eight 75 kOhm segments
 XR2      ref_1     ref_2     VSS  rppd w=0.5u l=144u
 XR3      ref_2     ref_3     VSS  rppd w=0.5u l=144u
 XR4      ref_3     ref_4     VSS  rppd w=0.5u l=144u
 XR5      ref_4     ref_5     VSS  rppd w=0.5u l=144u
-XR6      ref_5     vcm_ref   VSS  rppd w=0.5u l=144u
-XR7      vcm_ref   vcmc_ref  VSS  rppd w=0.5u l=144u
-XR8      vcmc_ref  VSS       VSS  rppd w=0.5u l=144u
-
-* -----------------------------------------------------------------------------
-* VCM buffer
-* -----------------------------------------------------------------------------
-
-XMVT     vcm_tail  VBN       VSS       VSS  sg13_lv_nmos w=1u    l=1u    ng=1
-+        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ half-unit tail, 5 uA
-XMV1     vcm_mir   vcm_ref   vcm_tail  VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2
-+        ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u          $ wide pair keeps the tail above 0.15 V
-XMV2     VCM       VCM       vcm_tail  VSS  sg13_lv_nmos w=8u    l=0.5u  ng=2
-+        ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u          $ matched to XMV1
-* The mirror hangs from its own power switch. With the mirror on VDD, the
-* wide pair leaks 75 nA into the VCM clamp at fast.
-XMVS     vcm_top   power_off VDD       VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
-+        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ power switch, 10 mV drop
-XMV3     vcm_mir   vcm_mir   vcm_top   VDD  sg13_lv_pmos w=2u    l=1u    ng=1
-+        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ mirror, long for low systematic offset
-XMV4     VCM       vcm_mir   vcm_top   VDD  sg13_lv_pmos w=2u    l=1u    ng=1
-+        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ matched to XMV3
-XCVCM    VCM       VSS       cap_cmim  w=14u l=14u                 $ 0.3 pF, takes the CMFB refresh charge
-
-* -----------------------------------------------------------------------------
-* VCMC buffer
-* -----------------------------------------------------------------------------
-
-XMKT     vcmc_tail VBP       VDD       VDD  sg13_lv_pmos w=1.5u  l=1u    ng=1
-+        ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u          $ quarter-unit tail, 2.5 uA
-XMK1     vcmc_mir  vcmc_ref  vcmc_tail VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1
-+        ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u          $ pair
-XMK2     VCMC      VCMC      vcmc_tail VDD  sg13_lv_pmos w=4u    l=0.5u  ng=1
-+        ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u          $ matched to XMK1
-XMK3     vcmc_mir  vcmc_mir  VSS       VSS  sg13_lv_nmos w=1u    l=1u    ng=1
-+        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ mirror
-XMK4     VCMC      vcmc_mir  VSS       VSS  sg13_lv_nmos w=1u    l=1u    ng=1
-+        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ matched to XMK3
-XCVCMC   VCMC      VSS       cap_cmim  w=14u l=14u                 $ 0.3 pF, takes the clamp charge
+XR6      ref_5     VCM_REF   VSS  rppd w=0.5u l=144u
+XR7      VCM_REF   VCMC_REF  VSS  rppd w=0.5u l=144u
+XR8      VCMC_REF  VSS       VSS  rppd w=0.5u l=144u
 
 * -----------------------------------------------------------------------------
 * Power-down clamps
 * -----------------------------------------------------------------------------
 
-XMPDN1   VBN       power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMPDN1   VBN       POWER_OFF VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XMPDN2   VBNC      power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMPDN2   VBNC      POWER_OFF VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XMPDN3   VBCOL     power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMPDN3   VBCOL     POWER_OFF VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XMPDN4   VCM       power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMPDN4   VCM       POWER_OFF VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-XMPDN5   VCMC      power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMPDN5   VCMC      POWER_OFF VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 XMPUP1   VBP       PWR_ON    VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
 +        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -168,7 +190,7 @@ XWVBNC   VBNC      VSS       cparasitic c=20f
 XWVBP    VBP       VSS       cparasitic c=20f
 XWVBPC   VBPC      VSS       cparasitic c=20f
 XWVBCOL  VBCOL     VSS       cparasitic c=5f
-XWREF    vcm_ref   VSS       cparasitic c=5f
-XWREFC   vcmc_ref  VSS       cparasitic c=5f
+XWREF    VCM_REF   VSS       cparasitic c=5f
+XWREFC   VCMC_REF  VSS       cparasitic c=5f
 
-.ends torcol_bias
+.ends torcol_bias_core

@@ -43,12 +43,17 @@ module torcol_sar (
 
   mode_t      mode, mode_next;
   logic [3:0] count, count_next;
-  logic       start;
+  logic       start, swap;
 
+  // A change of the test selection moves the input plate of Cs between the
+  // column and VSS, a step that the OTA cannot settle within the 20 ns of
+  // AZ at slow and fast. The swap therefore enters the last two cycles of
+  // the wake preamble, so that AZ is held for 40 ns after it.
   always_comb begin
     mode_next  = mode;
     count_next = count + 4'd1;
     start      = 1'b0;
+    swap       = 1'b0;
     case (mode)
       IDLE: begin
         count_next = 4'd0;
@@ -61,14 +66,20 @@ module torcol_sar (
           if (testsel && test) begin
             mode_next  = CAPTURE;
             count_next = 4'd0;
-          end else
+          end else if (testsel != test)
+            swap = 1'b1;
+          else
             start = 1'b1;
         end
       CAPTURE: begin
         count_next = 4'd0;
-        if (!test) start = 1'b1;
+        if (!test) swap = 1'b1;
       end
     endcase
+    if (swap) begin
+      mode_next  = WAKE;
+      count_next = 4'd6;
+    end
     if (start) begin
       mode_next  = CONVERT;
       count_next = 4'd0;
@@ -121,7 +132,12 @@ module torcol_sar (
 
   logic az_rise, clamp_rise, hold_rise, ph1_rise, ph2_rise, latch_rise;
   logic az_fall, clamp_fall, hold_fall, ph1_fall, ph2_fall, latch_fall;
-  logic phase;
+  logic phase, phase_now;
+
+  // A conversion holds nine CMFB pulses, so a free-running phase would give
+  // odd and even conversions different CMFB kicks. Every conversion starts
+  // on PH1 instead, and PH1 comes twice at the boundary.
+  assign phase_now = start ? 1'b0 : phase;
 
   always_ff @(posedge clk or negedge pwr_on)
     if (!pwr_on) begin
@@ -145,10 +161,10 @@ module torcol_sar (
       az_rise    <= az_high ^ az_fall;
       clamp_rise <= clamp_high ^ clamp_fall;
       hold_rise  <= hold_high ^ hold_fall;
-      ph1_rise   <= (pulse_high && !phase) ^ ph1_fall;
-      ph2_rise   <= (pulse_high && phase) ^ ph2_fall;
+      ph1_rise   <= (pulse_high && !phase_now) ^ ph1_fall;
+      ph2_rise   <= (pulse_high && phase_now) ^ ph2_fall;
       latch_rise <= latch_fall;
-      if (pulse_high) phase <= !phase;
+      if (pulse_high) phase <= !phase_now;
 
       // The wake preamble releases PIXRST 140 ns before the first
       // conversion, so that the first pixel integration lasts 160 ns like
@@ -172,10 +188,8 @@ module torcol_sar (
         code  <= {bits[4:1], comp};
         valid <= 1'b1;
       end
-      if (start) begin
-        testsel <= test;
-        bits    <= 5'd0;
-      end
+      if (mode_next == WAKE && (swap || count_next < 4'd6)) testsel <= test;
+      if (start) bits <= 5'd0;
     end
 
   // --------------------------------------------------------------------------
