@@ -15,18 +15,15 @@
 .param hold  = 1
 .param kc    = 0.5
 .param vref  = 0.086
-.param vbst  = 1.42
 .param tcds  = 59n
 
 * -----------------------------------------------------------------------------
 * Supplies, bias and pixel
 * -----------------------------------------------------------------------------
 
-* The boost rail comes from a bench source because the pump needs a running
-* clock. The photodiode is held by a source, which leaves the pixel reset
-* noise out as the figure requires.
+* The photodiode is held by a source, which leaves the pixel reset noise
+* out as the figure requires.
 VDD      vdd         0   {vdd}
-VBST     vbst        0   {vbst}
 VREFSRC  vref_source 0   {vref}
 RREF     vref_source vref 50
 XIBIAS   ibias 0         torcol_bench_bias
@@ -49,7 +46,7 @@ VTEST    test        0   0
 VSTEP    vstep       0   0
 VLATCH   latch       0   0
 
-XCDS     vdd 0 vbst col vstep cmpp cmpn vcm vcmc vbn vbnc vbp vbpc
+XCDS     vdd 0 col vstep cmpp cmpn vcm vcmc vbn vbnc vbp vbpc
 +        az_level clamp_level hold_level ph1_level ph2_level test torcol_cds
 XDAC     vdd 0 vref cmpp cmpn 0 0 0 0 0                      torcol_dac
 XCOMP    vdd 0 cmpp cmpn latch comp comp_n                   torcol_comp

@@ -6,13 +6,12 @@
 .include benches/parts/torcol_bench_bias.spice
 
 * -----------------------------------------------------------------------------
-* Supplies, bias and boost rail
+* Supplies and bias
 * -----------------------------------------------------------------------------
 
 .param vref  = 0.086
 .param t0    = 200n
 .param t1    = 1310n
-.param vbst  = 1.42
 .param dvcal = 4m
 .param vcol  = 0.5
 
@@ -22,10 +21,8 @@
 
 VDD      vdd         0   {vdd}
 XIBIAS   ibias 0         torcol_bench_bias
-* The boost rail comes from a bench source at the pump's level, which keeps
-* the 30 samples short. The bias powers up after the operating point.
+* The bias powers up after the operating point.
 VPWRSRC  pwr_on      0   pwl(0 0 10n 0 10.2n {vdd})
-VBST     vbst        0   {vbst}
 XBIAS    vdd 0 ibias pwr_on col vbn vbnc vbp vbpc vbcol vcm vcmc
 +        torcol_bias
 
@@ -33,7 +30,7 @@ XBIAS    vdd 0 ibias pwr_on col vbn vbnc vbp vbpc vbcol vcm vcmc
 * Core, DAC and comparator
 * -----------------------------------------------------------------------------
 
-XCDS     vdd 0 vbst col vstep cmpp cmpn vcm vcmc vbn vbnc vbp vbpc
+XCDS     vdd 0 col vstep cmpp cmpn vcm vcmc vbn vbnc vbp vbpc
 +        az clamp hold ph1 ph2 test                          torcol_cds
 XDAC     vdd 0 vref_dac cmpp cmpn 0 0 0 0 0                  torcol_dac
 XCOMP    vdd 0 cmpp cmpn latch comp comp_n                   torcol_comp

@@ -6,7 +6,6 @@
 .include benches/parts/torcol_bench_bias.spice
 .include benches/parts/torcol_pixel.spice
 
-.param vbst   = 1.42
 .param az     = 1
 .param hold   = 1
 .param ph1    = 1
@@ -21,7 +20,6 @@
 * -----------------------------------------------------------------------------
 
 VDD      vdd       0         {vdd}
-VBST     vbst      0         {vbst}
 XIBIAS   ibias     0         torcol_bench_bias
 XBIAS    vdd 0 ibias vdd col vbn vbnc vbp vbpc vbcol vcm vcmc
 +        torcol_bias
@@ -36,6 +34,8 @@ VTEST    test      0         0
 * Phases
 * -----------------------------------------------------------------------------
 
+* The drivers rest with PHI at VDD through their keepers at DC, so the AZ
+* switch is read without its lift, which is the lower margin.
 VAZ      az_pin    0         {az*vdd}
 VCLAMP   clamp_pin 0         {az*vdd}
 VHOLD    hold_pin  0         {hold*vdd}
@@ -48,12 +48,14 @@ VPH2     ph2_pin   0         {ph2*vdd}
 
 * These three instances are the contents of torcol_cds, with probes at the
 * OTA input gates and at its CMFB gate.
-XNETWORK vdd 0 vbst col vstep cmpp cmpn vcmc az_pin clamp_pin hold_pin
-+        ph1_pin ph2_pin test sum_p sum_n out_p out_n ph1_on ph2_on
+XNETWORK vdd 0 col vstep cmpp cmpn vcmc az_pin clamp_pin hold_pin
++        ph1_pin ph2_pin test sum_p sum_n out_p out_n ph1_on ph1_off
++        ph2_on ph2_off
 +        torcol_cds_network
 XOTA     vdd 0 gate_p gate_n out_p out_n gate_cm vbn vbnc vbp vbpc
 +        torcol_ota
-XCMFB    vdd 0 out_p out_n cmfb vcm vbn ph1_on ph2_on        torcol_cmfb
+XCMFB    vdd 0 out_p out_n cmfb vcm vbn ph1_on ph1_off ph2_on ph2_off
++        torcol_cmfb
 
 * Tian probes. The series sources carry the voltage injection and the
 * parallel sources the current injection, both split into differential

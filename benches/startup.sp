@@ -7,7 +7,6 @@
 
 .param ton    = 10n
 .param tstop  = 800n
-.param vbst   = 1.42
 .param vcol   = 0.55
 
 .csparam power_time = {ton}
@@ -19,7 +18,6 @@
 * -----------------------------------------------------------------------------
 
 VDD      vdd          0      {vdd}
-VBST     vbst         0      {vbst}
 VPWRSRC  pwr_source   0      pwl(0 0 {ton} 0 {ton+0.2n} {vdd})
 RPWR     pwr_source   pwr_on 50
 
@@ -50,7 +48,7 @@ XIBIASH  ibias_high   0      torcol_bench_bias
 XBIASH   vdd 0 ibias_high pwr_on col_high vbn_high vbnc_high vbp_high vbpc_high
 +        vbcol_high vcm_high vcmc_high                       torcol_bias
 RCOLH    column       col_high 1k
-XCDSH    vdd 0 vbst col_high vstep cmpp_high cmpn_high vcm_high vcmc_high
+XCDSH    vdd 0 col_high vstep cmpp_high cmpn_high vcm_high vcmc_high
 +        vbn_high vbnc_high vbp_high vbpc_high az az hold ph1 ph2 test
 +        torcol_cds
 XDACH    vdd 0 0 cmpp_high cmpn_high 0 0 0 0 0               torcol_dac
@@ -64,7 +62,7 @@ XIBIASL  ibias_low    0      torcol_bench_bias
 XBIASL   vdd 0 ibias_low pwr_on col_low vbn_low vbnc_low vbp_low vbpc_low
 +        vbcol_low vcm_low vcmc_low                          torcol_bias
 RCOLL    column       col_low  1k
-XCDSL    vdd 0 vbst col_low vstep cmpp_low cmpn_low vcm_low vcmc_low
+XCDSL    vdd 0 col_low vstep cmpp_low cmpn_low vcm_low vcmc_low
 +        vbn_low vbnc_low vbp_low vbpc_low az az hold ph1 ph2 test
 +        torcol_cds
 XDACL    vdd 0 0 cmpp_low cmpn_low 0 0 0 0 0                 torcol_dac

@@ -4,420 +4,168 @@
 
 .include cells/torcol_cds.spice
 
+.param   stop_time = 480n
+.csparam stop_time = {stop_time}
+
 * -----------------------------------------------------------------------------
-* Supplies, clock and reference
+* Supply and switch phases
 * -----------------------------------------------------------------------------
 
-VDD      vdd       0         {vdd}
+* The supply rises with AZ and HOLD closed and the CMFB phases low, as the
+* always-on cells hold them in power-down. All phases open at 60 ns, where
+* PWR_ON would release the sequencer, and every switch then closes at the
+* low end of its node's range for the upward sweep, at the top for the
+* downward sweep, and at each end of the supply for one slew across it.
+VDD      vdd       0         pwl(0 0 20n {vdd})
 VSS      vss       0         0
-VCLOCK   clock_src 0         pulse(0 {vdd} 3n 0.2n 0.2n 9.8n 20n)
-RCLOCK   clock_src clock_in  50
-XCLOCK   clk       clock_in  vdd  vss  sg13g2_buf_2
-VPOWER   pwr_on    0         pwl(0 0 20n 0 20.2n {vdd})
-VREF     vref_src  0         0.086
-RREF     vref_src  vref      50
-XCREF    vref      vss       cap_cmim  w=20u l=20u                  $ on-chip decoupling, as in the channel
+VHOLDSRC hold_src  0         pwl(0 0 20n {vdd} 60n {vdd} 60.2n 0 80n 0 80.2n {vdd}
++ 200n {vdd} 200.2n 0 220n 0 220.2n {vdd} 340n {vdd} 340.2n 0 360n 0 360.2n {vdd}
++ 400n {vdd} 400.2n 0 420n 0 420.2n {vdd} 460n {vdd} 460.2n 0)
+VPHSRC   phase_src 0         pwl(0 0 80n 0 80.2n {vdd}
++ 200n {vdd} 200.2n 0 220n 0 220.2n {vdd} 340n {vdd} 340.2n 0 360n 0 360.2n {vdd}
++ 400n {vdd} 400.2n 0 420n 0 420.2n {vdd} 460n {vdd} 460.2n 0)
+XBUFAZ   az        hold_src  vdd  vss  sg13g2_buf_2
+XBUFHOLD hold      hold_src  vdd  vss  sg13g2_buf_2
+XBUFPH1  ph1       phase_src vdd  vss  sg13g2_buf_2
+XBUFPH2  ph2       phase_src vdd  vss  sg13g2_buf_2
 
 * -----------------------------------------------------------------------------
-* Boost rail and drivers
+* Node sweeps
 * -----------------------------------------------------------------------------
 
-* The pump starts at 20 ns, so the stress figure covers its start-up. The
-* 3 uA sink and the load driver, which toggles 100 fF of gates every 20 ns,
-* stand for the rest of the channel on the rail. The channel drew 3.2 uA
-* from VBST at slow and -20 C in a scratch run of the convert deck.
-XPUMP    vdd vss clk pwr_on vref vbst                            torcol_pump
-IRAIL    vbst      vss       pwl(0 0 20n 0 20.2n 3u)
-VDRIVE   sw_in     0         pwl(0 {vdd} {tsweep+290n} {vdd} {tsweep+290.2n} 0)
-XDRIVE   vdd vss vbst sw_in sw_on sw_off                         torcol_boost
-VLOAD    load_src  0         pulse(0 {vdd} 5n 0.2n 0.2n 19.8n 40n)
-XLOADBUF load_in   load_src  vdd  vss  sg13g2_buf_2
-XLOAD    vdd vss vbst load_in load_on load_off                   torcol_boost
-XCLON    load_on   vss       cparasitic c=100f
-XCLOFF   load_off  vss       cparasitic c=50f
+* Ten levels of 12 ns each way, finest across the dead band of a plain
+* transmission gate, then a 5 ns slew from 0.1 V to VDD - 0.1 V and back.
+VOTA     ota       0         pwl(
++ 0 0 20n 0.25 92n 0.25 93n 0.4 104n 0.4 105n 0.46 116n 0.46 117n 0.5
++ 128n 0.5 129n 0.54 140n 0.54 141n 0.58 152n 0.58 153n 0.62 164n 0.62
++ 165n 0.66 176n 0.66 177n 0.75 188n 0.75 189n 0.9 232n 0.9 233n 0.75
++ 244n 0.75 245n 0.66 256n 0.66 257n 0.62 268n 0.62 269n 0.58 280n 0.58
++ 281n 0.54 292n 0.54 293n 0.5 304n 0.5 305n 0.46 316n 0.46 317n 0.4
++ 328n 0.4 329n 0.25 345n 0.25 346n 0.1 370n 0.1 375n {vdd-0.1}
++ 430n {vdd-0.1} 435n 0.1)
+VVCM     vcm       0         pwl(
++ 0 0 20n 0.5 92n 0.5 93n 0.52 104n 0.52 105n 0.54 116n 0.54 117n 0.56
++ 128n 0.56 129n 0.58 140n 0.58 141n 0.6 152n 0.6 153n 0.62 164n 0.62
++ 165n 0.64 176n 0.64 177n 0.67 188n 0.67 189n 0.7 232n 0.7 233n 0.67
++ 244n 0.67 245n 0.64 256n 0.64 257n 0.62 268n 0.62 269n 0.6 280n 0.6
++ 281n 0.58 292n 0.58 293n 0.56 304n 0.56 305n 0.54 316n 0.54 317n 0.52
++ 328n 0.52 329n 0.5 345n 0.5 346n 0.1 370n 0.1 375n {vdd-0.1}
++ 430n {vdd-0.1} 435n 0.1)
+VVBN     vbn       0         pwl(
++ 0 0 20n 0.3 92n 0.3 93n 0.33 104n 0.33 105n 0.36 116n 0.36 117n 0.39
++ 128n 0.39 129n 0.42 140n 0.42 141n 0.45 152n 0.45 153n 0.48 164n 0.48
++ 165n 0.51 176n 0.51 177n 0.53 188n 0.53 189n 0.55 232n 0.55 233n 0.53
++ 244n 0.53 245n 0.51 256n 0.51 257n 0.48 268n 0.48 269n 0.45 280n 0.45
++ 281n 0.42 292n 0.42 293n 0.39 304n 0.39 305n 0.36 316n 0.36 317n 0.33
++ 328n 0.33 329n 0.3 345n 0.3 346n 0.1 370n 0.1 375n {vdd-0.1}
++ 430n {vdd-0.1} 435n 0.1)
+VCMFB    cmfb      0         pwl(
++ 0 0 20n 0.3 92n 0.3 93n 0.33 104n 0.33 105n 0.36 116n 0.36 117n 0.39
++ 128n 0.39 129n 0.42 140n 0.42 141n 0.45 152n 0.45 153n 0.48 164n 0.48
++ 165n 0.51 176n 0.51 177n 0.53 188n 0.53 189n 0.55 232n 0.55 233n 0.53
++ 244n 0.53 245n 0.51 256n 0.51 257n 0.48 268n 0.48 269n 0.45 280n 0.45
++ 281n 0.42 292n 0.42 293n 0.39 304n 0.39 305n 0.36 316n 0.36 317n 0.33
++ 328n 0.33 329n 0.3 345n 0.3 346n 0.1 370n 0.1 375n {vdd-0.1}
++ 430n {vdd-0.1} 435n 0.1)
+VCOL     col       0         pwl(
++ 0 0 20n 0.25 92n 0.25 93n 0.4 104n 0.4 105n 0.46 116n 0.46 117n 0.5
++ 128n 0.5 129n 0.54 140n 0.54 141n 0.58 152n 0.58 153n 0.62 164n 0.62
++ 165n 0.66 176n 0.66 177n 0.75 188n 0.75 189n 0.85 232n 0.85 233n 0.75
++ 244n 0.75 245n 0.66 256n 0.66 257n 0.62 268n 0.62 269n 0.58 280n 0.58
++ 281n 0.54 292n 0.54 293n 0.5 304n 0.5 305n 0.46 316n 0.46 317n 0.4
++ 328n 0.4 329n 0.25 345n 0.25 346n 0.1 370n 0.1 375n {vdd-0.1}
++ 430n {vdd-0.1} 435n 0.1)
 
 * -----------------------------------------------------------------------------
-* Switches under test
+* Switches and drivers
 * -----------------------------------------------------------------------------
 
-* The sweep starts once VBST has reached its steady level at every corner.
-* Its start-up is part of the stress figure and of the wake bench.
-.param   tsweep = 1500n
-.csparam tsweep = {tsweep}
+* Each driver carries its real load. The far side of every switch is held
+* 10 mV below its node, and the current of that source gives the
+* on-resistance. The refresh and transfer switches sit in two CMFB copies,
+* each with the other phase held open.
+XDRVAZ   vdd vss az   az_on   az_off                         torcol_boost
+XAZP     ota       az_far_p  az_on     az_off    vdd vss     torcol_cds_switch
+XAZN     ota       az_far_n  az_on     az_off    vdd vss     torcol_cds_switch
+VAZP     az_far_p  ota       -10m
+VAZN     az_far_n  ota       -10m
 
-* Each node steps through its range in 30 ns windows from tsweep, then goes
-* to 0 V and to VDD with the gate at VBST, then to VDD and 0 V with the gate
-* off. A 2 uA test current into the far side during the sweep gives the
-* on-resistance.
-VOTA     ota_node  0         pwl(0 0.45 {tsweep+0n} 0.45 {tsweep+29n} 0.45 {tsweep+30n} 0.5 {tsweep+59n} 0.5 {tsweep+60n} 0.55 {tsweep+89n} 0.55 {tsweep+90n} 0.6 {tsweep+119n} 0.6 {tsweep+120n} 0.65 {tsweep+149n} 0.65 {tsweep+150n} 0.7 {tsweep+179n} 0.7 {tsweep+180n} 0.75 {tsweep+209n} 0.75 {tsweep+210n} 0 {tsweep+249n} 0 {tsweep+250n} {vdd} {tsweep+289n} {vdd} {tsweep+290n} {vdd} {tsweep+329n} {vdd} {tsweep+330n} 0)
-XSWITCH  ota_node  ota_far   sw_on     sw_off    vss         torcol_cds_hold
-IOTA     0         ota_far   pwl(0 0 {tsweep-20n} 0 {tsweep-19n} 2u {tsweep+211n} 2u {tsweep+212n} 0)
+XDRVHOLD vdd vss hold hold_on hold_off                       torcol_boost
+XHOLDP   ota       hold_far_p hold_on  hold_off  vdd vss     torcol_cds_hold
+XHOLDN   ota       hold_far_n hold_on  hold_off  vdd vss     torcol_cds_hold
+VHOLDP   hold_far_p ota      -10m
+VHOLDN   hold_far_n ota      -10m
 
-* CMFB refresh switches on PH1, at the VCM and VBN levels
-VVCM     vcm_node  0         pwl(0 0.5 {tsweep+0n} 0.5 {tsweep+29n} 0.5 {tsweep+30n} 0.533 {tsweep+59n} 0.533 {tsweep+60n} 0.567 {tsweep+89n} 0.567 {tsweep+90n} 0.6 {tsweep+119n} 0.6 {tsweep+120n} 0.633 {tsweep+149n} 0.633 {tsweep+150n} 0.667 {tsweep+179n} 0.667 {tsweep+180n} 0.7 {tsweep+209n} 0.7 {tsweep+210n} 0 {tsweep+249n} 0 {tsweep+250n} {vdd} {tsweep+289n} {vdd} {tsweep+290n} {vdd} {tsweep+329n} {vdd} {tsweep+330n} 0)
-VVBN     vbn_node  0         pwl(0 0.3 {tsweep+0n} 0.3 {tsweep+29n} 0.3 {tsweep+30n} 0.342 {tsweep+59n} 0.342 {tsweep+60n} 0.383 {tsweep+89n} 0.383 {tsweep+90n} 0.425 {tsweep+119n} 0.425 {tsweep+120n} 0.467 {tsweep+149n} 0.467 {tsweep+150n} 0.508 {tsweep+179n} 0.508 {tsweep+180n} 0.55 {tsweep+209n} 0.55 {tsweep+210n} 0 {tsweep+249n} 0 {tsweep+250n} {vdd} {tsweep+289n} {vdd} {tsweep+290n} {vdd} {tsweep+329n} {vdd} {tsweep+330n} 0)
-VROUT    refresh_outp 0      0.6
-VRCMFB   refresh_cmfb 0      0.45
-XREFRESH vdd vss refresh_outp refresh_outp refresh_cmfb vcm_node vbn_node sw_on vss torcol_cmfb
-IRTOP    0         xrefresh.c2_out_p   pwl(0 0 {tsweep-20n} 0 {tsweep-19n} 2u {tsweep+211n} 2u {tsweep+212n} 0)
-IRBOT    0         xrefresh.c2_gate_p  pwl(0 0 {tsweep-20n} 0 {tsweep-19n} 2u {tsweep+211n} 2u {tsweep+212n} 0)
+XDRVPH1  vdd vss ph1  ph1_on  ph1_off                        torcol_boost
+XREFRESH vdd vss ota ota cmfb vcm vbn ph1_on ph1_off vss vdd torcol_cmfb
+VRVCMP   xrefresh.c2_out_p  vcm  -10m
+VRVCMN   xrefresh.c2_out_n  vcm  -10m
+VRVBNP   xrefresh.c2_gate_p vbn  -10m
+VRVBNN   xrefresh.c2_gate_n vbn  -10m
 
-* CMFB transfer switches on PH2, at the OTA output and CMFB levels
-VOUT     out_node  0         pwl(0 0.45 {tsweep+0n} 0.45 {tsweep+29n} 0.45 {tsweep+30n} 0.5 {tsweep+59n} 0.5 {tsweep+60n} 0.55 {tsweep+89n} 0.55 {tsweep+90n} 0.6 {tsweep+119n} 0.6 {tsweep+120n} 0.65 {tsweep+149n} 0.65 {tsweep+150n} 0.7 {tsweep+179n} 0.7 {tsweep+180n} 0.75 {tsweep+209n} 0.75 {tsweep+210n} 0 {tsweep+249n} 0 {tsweep+250n} {vdd} {tsweep+289n} {vdd} {tsweep+290n} {vdd} {tsweep+329n} {vdd} {tsweep+330n} 0)
-VCMFB    cmfb_node 0         pwl(0 0.3 {tsweep+0n} 0.3 {tsweep+29n} 0.3 {tsweep+30n} 0.342 {tsweep+59n} 0.342 {tsweep+60n} 0.383 {tsweep+89n} 0.383 {tsweep+90n} 0.425 {tsweep+119n} 0.425 {tsweep+120n} 0.467 {tsweep+149n} 0.467 {tsweep+150n} 0.508 {tsweep+179n} 0.508 {tsweep+180n} 0.55 {tsweep+209n} 0.55 {tsweep+210n} 0 {tsweep+249n} 0 {tsweep+250n} {vdd} {tsweep+289n} {vdd} {tsweep+290n} {vdd} {tsweep+329n} {vdd} {tsweep+330n} 0)
-VTVCM    transfer_vcm 0      0.6
-VTVBN    transfer_vbn 0      0.45
-XTRANSFER vdd vss out_node out_node cmfb_node transfer_vcm transfer_vbn vss sw_on torcol_cmfb
-ITTOP    0         xtransfer.c2_out_p  pwl(0 0 {tsweep-20n} 0 {tsweep-19n} 2u {tsweep+211n} 2u {tsweep+212n} 0)
-ITBOT    0         xtransfer.c2_gate_p pwl(0 0 {tsweep-20n} 0 {tsweep-19n} 2u {tsweep+211n} 2u {tsweep+212n} 0)
+XDRVPH2  vdd vss ph2  ph2_on  ph2_off                        torcol_boost
+XTRANSFER vdd vss ota ota cmfb vcm vbn vss vdd ph2_on ph2_off torcol_cmfb
+VTOUTP   xtransfer.c2_out_p  ota  -10m
+VTOUTN   xtransfer.c2_out_n  ota  -10m
+VTCMFBP  xtransfer.c2_gate_p cmfb -10m
+VTCMFBN  xtransfer.c2_gate_n cmfb -10m
 
-* column and test swap in normal mode
-VCOL     col       0         pwl(0 0.35 {tsweep+0n} 0.35 {tsweep+29n} 0.35 {tsweep+30n} 0.417 {tsweep+59n} 0.417 {tsweep+60n} 0.483 {tsweep+89n} 0.483 {tsweep+90n} 0.55 {tsweep+119n} 0.55 {tsweep+120n} 0.617 {tsweep+149n} 0.617 {tsweep+150n} 0.683 {tsweep+179n} 0.683 {tsweep+180n} 0.75 {tsweep+209n} 0.75 {tsweep+210n} 0 {tsweep+249n} 0 {tsweep+250n} {vdd} {tsweep+289n} {vdd} {tsweep+290n} {vdd} {tsweep+329n} {vdd} {tsweep+330n} 0)
-XCOLUMN  vdd vss vbst col vss vss col_far step                   torcol_cds_column
-ICOL     0         col_far   pwl(0 0 {tsweep-20n} 0 {tsweep-19n} 2u {tsweep+211n} 2u {tsweep+212n} 0)
+XCOLUMN  vdd vss col vss vss col_far step                    torcol_cds_column
+VCOLUMN  col_far   col       -10m
 
-.tran 20p {tsweep+380n}
+.tran 20p {stop_time}
 
 .control
 set num_threads=1
 run
 
 * -----------------------------------------------------------------------------
+* Run check and stress records
+* -----------------------------------------------------------------------------
+
+* The post script reads the flattened devices and the node voltages, so both
+* are written only from a run that reached its stop time.
+let last = time[length(time) - 1]
+if last lt stop_time - 1p
+  echo "run ended early at $&last s"
+  quit 1
+end
+listing e > devices.txt
+write switches.raw
+
+* -----------------------------------------------------------------------------
 * On-resistance
 * -----------------------------------------------------------------------------
 
-* Each window is averaged over its last 10 ns, after the switch node and
-* the rail have settled.
+* Each level is averaged over 4.5 ns from 7 ns after its step, once the
+* step's charge currents have gone. The currents are linearised so that the
+* averages are plain means over index ranges.
+linearize i(vazp) i(vazn) i(vholdp) i(vholdn) i(vrvcmp) i(vrvcmn) i(vrvbnp) i(vrvbnn) i(vtoutp) i(vtoutn) i(vtcmfbp) i(vtcmfbn) i(vcolumn)
+let tstep = 20p
 define worse(s, p) s + (p - s) * (p gt s)
-let across_ota = v(ota_far) - v(ota_node)
-let across_vcm = v(xrefresh.c2_out_p) - v(vcm_node)
-let across_vbn = v(xrefresh.c2_gate_p) - v(vbn_node)
-let across_out = v(xtransfer.c2_out_p) - v(out_node)
-let across_cmfb = v(xtransfer.c2_gate_p) - v(cmfb_node)
-let across_column = v(col_far) - v(col)
 let ron = 0
-let ron_ota = 0
-let ron_vcm = 0
-let ron_vbn = 0
-let ron_out = 0
-let ron_cmfb = 0
-let ron_column = 0
-let window = 0
-while window < 7
-  let start = tsweep + 19e-9 + window*30e-9
-  let stop = start + 10e-9
-  let drop = -1
-  meas tran drop avg across_ota from=$&start to=$&stop
-  let ron_ota = worse(ron_ota, drop / 2e-6)
-  let drop = -1
-  meas tran drop avg across_vcm from=$&start to=$&stop
-  let ron_vcm = worse(ron_vcm, drop / 2e-6)
-  let drop = -1
-  meas tran drop avg across_vbn from=$&start to=$&stop
-  let ron_vbn = worse(ron_vbn, drop / 2e-6)
-  let drop = -1
-  meas tran drop avg across_out from=$&start to=$&stop
-  let ron_out = worse(ron_out, drop / 2e-6)
-  let drop = -1
-  meas tran drop avg across_cmfb from=$&start to=$&stop
-  let ron_cmfb = worse(ron_cmfb, drop / 2e-6)
-  let drop = -1
-  meas tran drop avg across_column from=$&start to=$&stop
-  let ron_column = worse(ron_column, drop / 2e-6)
-  let window = window + 1
+foreach branch vazp vazn vholdp vholdn vrvcmp vrvcmn vrvbnp vrvbnn vtoutp vtoutn vtcmfbp vtcmfbn vcolumn
+  let wave = i($branch)
+  let worst = 0
+  let level = 0
+  while level lt 20
+    if level lt 10
+      let start = 80n + level*12n + 7n
+    else
+      let start = 220n + (level - 10)*12n + 7n
+    end
+    let first = floor(start/tstep + 0.5)
+    let final = floor((start + 4.5n)/tstep + 0.5)
+    let current = mean(wave[first,final])
+    let worst = worse(worst, 0.01/abs(current))
+    let level = level + 1
+  end
+  let worst_kohm = worst/1e3
+  echo "$branch worst $&worst_kohm kOhm"
+  let ron = worse(ron, worst)
 end
-let ron_ota_kohm = ron_ota / 1e3
-let ron_vcm_kohm = ron_vcm / 1e3
-let ron_vbn_kohm = ron_vbn / 1e3
-let ron_out_kohm = ron_out / 1e3
-let ron_cmfb_kohm = ron_cmfb / 1e3
-let ron_column_kohm = ron_column / 1e3
-let ron = worse(ron_ota, ron_vcm)
-let ron = worse(ron, ron_vbn)
-let ron = worse(ron, ron_out)
-let ron = worse(ron, ron_cmfb)
-let ron = worse(ron, ron_column)
-let ron_kohm = ron / 1e3
-let sweepend = tsweep + 210e-9
-meas tran vbst_low min v(vbst) from=$&tsweep to=$&sweepend
-meas tran vbst_mean avg v(vbst) from=$&tsweep to=$&sweepend
-
-* -----------------------------------------------------------------------------
-* Terminal stress
-* -----------------------------------------------------------------------------
-
-* Every terminal pair of every device in the switches, both drivers and the
-* pump, over the whole run
-let stress = 0
-let stress = worse(stress, vecmax(abs(v(clk) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(clk) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(clk) - v(xpump.clock_bar))))
-let stress = worse(stress, vecmax(abs(v(clk) - v(xpump.nor_two_1))))
-let stress = worse(stress, vecmax(abs(v(clk) - v(xpump.phase_two))))
-let stress = worse(stress, vecmax(abs(v(cmfb_node) - v(sw_on))))
-let stress = worse(stress, vecmax(abs(v(cmfb_node) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(cmfb_node) - v(xtransfer.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(cmfb_node) - v(xtransfer.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(col) - v(col_far))))
-let stress = worse(stress, vecmax(abs(v(col) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(col) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(col) - v(xcolumn.column_on))))
-let stress = worse(stress, vecmax(abs(v(col_far) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(col_far) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(col_far) - v(xcolumn.column_on))))
-let stress = worse(stress, vecmax(abs(v(load_in) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(load_in) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(load_in) - v(xload.in_bar))))
-let stress = worse(stress, vecmax(abs(v(load_in) - v(xload.shift_n))))
-let stress = worse(stress, vecmax(abs(v(load_off) - v(vbst))))
-let stress = worse(stress, vecmax(abs(v(load_off) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(load_off) - v(xload.shift_p))))
-let stress = worse(stress, vecmax(abs(v(load_on) - v(vbst))))
-let stress = worse(stress, vecmax(abs(v(load_on) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(load_on) - v(xload.shift_n))))
-let stress = worse(stress, vecmax(abs(v(ota_far) - v(ota_node))))
-let stress = worse(stress, vecmax(abs(v(ota_far) - v(sw_off))))
-let stress = worse(stress, vecmax(abs(v(ota_far) - v(sw_on))))
-let stress = worse(stress, vecmax(abs(v(ota_far) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(ota_node) - v(sw_on))))
-let stress = worse(stress, vecmax(abs(v(ota_node) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(out_node) - v(sw_on))))
-let stress = worse(stress, vecmax(abs(v(out_node) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(out_node) - v(xtransfer.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(out_node) - v(xtransfer.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(xpump.bias_p))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(xpump.divider_low))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(xpump.hold_off))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(xpump.mirror_p))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(pwr_on) - v(xpump.ref_off))))
-let stress = worse(stress, vecmax(abs(v(refresh_cmfb) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(refresh_cmfb) - v(xrefresh.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(refresh_cmfb) - v(xrefresh.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(refresh_outp) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(refresh_outp) - v(xrefresh.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(refresh_outp) - v(xrefresh.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(step) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(step) - v(xcolumn.test_n))))
-let stress = worse(stress, vecmax(abs(v(sw_in) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(sw_in) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(sw_in) - v(xdrive.in_bar))))
-let stress = worse(stress, vecmax(abs(v(sw_in) - v(xdrive.shift_n))))
-let stress = worse(stress, vecmax(abs(v(sw_off) - v(vbst))))
-let stress = worse(stress, vecmax(abs(v(sw_off) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(sw_off) - v(xdrive.shift_p))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(vbn_node))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(vbst))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(vcm_node))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xdrive.shift_n))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xrefresh.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xrefresh.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xrefresh.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xrefresh.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xtransfer.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xtransfer.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xtransfer.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(sw_on) - v(xtransfer.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(transfer_vbn) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(transfer_vbn) - v(xtransfer.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(transfer_vbn) - v(xtransfer.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(transfer_vcm) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(transfer_vcm) - v(xtransfer.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(transfer_vcm) - v(xtransfer.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(vbn_node) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(vbn_node) - v(xrefresh.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(vbn_node) - v(xrefresh.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xdrive.shift_n))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xdrive.shift_p))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xload.shift_n))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xload.shift_p))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.feed))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.gate_one))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.gate_two))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.hold_gate))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.hold_off))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.pass_one))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.pass_two))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.shift_one_a))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.shift_one_b))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.shift_two_a))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.shift_two_b))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.top_one))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xpump.top_two))))
-let stress = worse(stress, vecmax(abs(v(vcm_node) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(vcm_node) - v(xrefresh.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(vcm_node) - v(xrefresh.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xdrive.in_bar))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xload.in_bar))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.bias_p))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.bottom_one))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.bottom_two))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.clock_bar))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.feed))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.gate_one))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.gate_two))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.hold_gate))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.mirror_p))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.nor_one_1))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.nor_one_2))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.nor_two_1))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.nor_two_2))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.phase_one))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.phase_one_bar))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.phase_one_late))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.phase_two))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.phase_two_bar))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.phase_two_late))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.tail))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xpump.tail_int))))
-let stress = worse(stress, vecmax(abs(v(vref) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(vref) - v(xpump.load_int))))
-let stress = worse(stress, vecmax(abs(v(vref) - v(xpump.tail))))
-let stress = worse(stress, vecmax(abs(v(vref) - v(xpump.tail_int))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xcolumn.test_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xdrive.in_bar))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xdrive.shift_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xdrive.shift_p))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xload.in_bar))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xload.shift_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xload.shift_p))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.bottom_one))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.bottom_two))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.clock_bar))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.divider_low))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.feed))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.gate_one))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.gate_two))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.hold_gate))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.hold_off))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.integral))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.load_int))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.mirror_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.mirror_p))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.pass_one))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.pass_two))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.phase_one))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.phase_one_bar))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.phase_one_late))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.phase_two))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.phase_two_bar))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.phase_two_late))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.ref_off))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.shift_one_a))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.shift_one_b))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.shift_two_a))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.shift_two_b))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.tail))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.top_one))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xpump.top_two))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xrefresh.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xrefresh.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xrefresh.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xrefresh.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xtransfer.c2_gate_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xtransfer.c2_gate_p))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xtransfer.c2_out_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xtransfer.c2_out_p))))
-let stress = worse(stress, vecmax(abs(v(xdrive.in_bar) - v(xdrive.shift_p))))
-let stress = worse(stress, vecmax(abs(v(xdrive.shift_n) - v(xdrive.shift_p))))
-let stress = worse(stress, vecmax(abs(v(xload.in_bar) - v(xload.shift_p))))
-let stress = worse(stress, vecmax(abs(v(xload.shift_n) - v(xload.shift_p))))
-let stress = worse(stress, vecmax(abs(v(xpump.bias_p) - v(xpump.mirror_p))))
-let stress = worse(stress, vecmax(abs(v(xpump.bias_p) - v(xpump.tail))))
-let stress = worse(stress, vecmax(abs(v(xpump.bias_p) - v(xpump.tail_int))))
-let stress = worse(stress, vecmax(abs(v(xpump.bottom_one) - v(xpump.gate_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.bottom_two) - v(xpump.gate_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.clock_bar) - v(xpump.nor_one_1))))
-let stress = worse(stress, vecmax(abs(v(xpump.clock_bar) - v(xpump.phase_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.feed) - v(xpump.gate_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.feed) - v(xpump.gate_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.feed) - v(xpump.mirror_p))))
-let stress = worse(stress, vecmax(abs(v(xpump.feed) - v(xpump.pass_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.feed) - v(xpump.pass_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.feed) - v(xpump.top_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.feed) - v(xpump.top_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.feedback) - v(xpump.integral))))
-let stress = worse(stress, vecmax(abs(v(xpump.feedback) - v(xpump.mirror_n))))
-let stress = worse(stress, vecmax(abs(v(xpump.feedback) - v(xpump.tail))))
-let stress = worse(stress, vecmax(abs(v(xpump.feedback) - v(xpump.tail_int))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_one) - v(xpump.pass_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_one) - v(xpump.shift_one_b))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_one) - v(xpump.top_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_one) - v(xpump.top_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_two) - v(xpump.pass_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_two) - v(xpump.shift_two_b))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_two) - v(xpump.top_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.gate_two) - v(xpump.top_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.hold_gate) - v(xpump.hold_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.hold_gate) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.integral) - v(xpump.load_int))))
-let stress = worse(stress, vecmax(abs(v(xpump.integral) - v(xpump.mirror_n))))
-let stress = worse(stress, vecmax(abs(v(xpump.integral) - v(xpump.mirror_p))))
-let stress = worse(stress, vecmax(abs(v(xpump.integral) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.integral) - v(xpump.tail_int))))
-let stress = worse(stress, vecmax(abs(v(xpump.load_int) - v(xpump.tail_int))))
-let stress = worse(stress, vecmax(abs(v(xpump.mirror_n) - v(xpump.mirror_p))))
-let stress = worse(stress, vecmax(abs(v(xpump.mirror_n) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.mirror_n) - v(xpump.tail))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_one_1) - v(xpump.nor_one_2))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_one_1) - v(xpump.phase_two_late))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_one_2) - v(xpump.phase_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_one_2) - v(xpump.phase_two_late))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_one_2) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_two_1) - v(xpump.nor_two_2))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_two_1) - v(xpump.phase_one_late))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_two_2) - v(xpump.phase_one_late))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_two_2) - v(xpump.phase_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.nor_two_2) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.pass_one) - v(xpump.top_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.pass_two) - v(xpump.top_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_one) - v(xpump.phase_one_bar))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_one) - v(xpump.phase_two_late))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_one) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_one) - v(xpump.shift_one_a))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_one_bar) - v(xpump.phase_one_late))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_one_bar) - v(xpump.shift_one_b))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_one_late) - v(xpump.phase_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_two) - v(xpump.phase_two_bar))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_two) - v(xpump.power_off))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_two) - v(xpump.shift_two_a))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_two_bar) - v(xpump.phase_two_late))))
-let stress = worse(stress, vecmax(abs(v(xpump.phase_two_bar) - v(xpump.shift_two_b))))
-let stress = worse(stress, vecmax(abs(v(xpump.power_off) - v(xpump.top_one))))
-let stress = worse(stress, vecmax(abs(v(xpump.power_off) - v(xpump.top_two))))
-let stress = worse(stress, vecmax(abs(v(xpump.shift_one_a) - v(xpump.shift_one_b))))
-let stress = worse(stress, vecmax(abs(v(xpump.shift_two_a) - v(xpump.shift_two_b))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.test_n) - v(vdd))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.test_n) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.test_n) - v(xcolumn.xbcol.in_bar))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.test_n) - v(xcolumn.xbcol.shift_n))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.column_off) - v(vbst))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.column_off) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.column_off) - v(xcolumn.xbcol.shift_p))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.column_on) - v(vbst))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.column_on) - v(vss))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.column_on) - v(xcolumn.xbcol.shift_n))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xcolumn.xbcol.shift_n))))
-let stress = worse(stress, vecmax(abs(v(vbst) - v(xcolumn.xbcol.shift_p))))
-let stress = worse(stress, vecmax(abs(v(vdd) - v(xcolumn.xbcol.in_bar))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xcolumn.xbcol.in_bar))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xcolumn.xbcol.shift_n))))
-let stress = worse(stress, vecmax(abs(v(vss) - v(xcolumn.xbcol.shift_p))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.xbcol.in_bar) - v(xcolumn.xbcol.shift_p))))
-let stress = worse(stress, vecmax(abs(v(xcolumn.xbcol.shift_n) - v(xcolumn.xbcol.shift_p))))
-let stress_v = stress
-
-print ron_ota_kohm ron_vcm_kohm ron_vbn_kohm ron_out_kohm ron_cmfb_kohm ron_column_kohm
-print vbst_low vbst_mean
+let ron_kohm = ron/1e3
 print ron_kohm
-print stress_v
 .endc
 
 .end

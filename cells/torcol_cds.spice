@@ -3,24 +3,34 @@
 * =============================================================================
 
 * -----------------------------------------------------------------------------
-* Boosted switch with dummy
+* Complementary switches with dummies
 * -----------------------------------------------------------------------------
 
-* The dummy sits on B, the node that floats when the switch opens.
-.subckt torcol_cds_switch A B ON OFF VSS
-XMAIN    A         ON        B         VSS  sg13_lv_nmos w=1.3u  l=0.13u ng=1
-+        ad=0.442p as=0.442p pd=3.28u  ps=3.28u          $ mid-supply class, W/L 10, 6.6 kOhm at typical
-XMDUMMY  B         OFF       B         VSS  sg13_lv_nmos w=0.65u l=0.13u ng=1
-+        ad=0.221p as=0.221p pd=1.98u  ps=1.98u          $ half size, takes back half the channel charge
+* A is the driven side and B the side that floats when the switch opens, so
+* the dummies sit on B and the main PMOS well is tied to A. Each dummy is
+* gated by the other half's phase and takes back half of its channel charge.
+.subckt torcol_cds_switch A B PHI PHIB VDD VSS
+XMAINN   A         PHI       B         VSS  sg13_lv_nmos w=3.25u l=0.13u ng=1
++        ad=1.105p as=1.105p pd=7.18u  ps=7.18u          $ W/L 25, lower range, sets the AZ phase margin at slow
+XMAINP   A         PHIB      B         A    sg13_lv_pmos w=6.5u  l=0.13u ng=1
++        ad=2.21p  as=2.21p  pd=13.68u ps=13.68u         $ W/L 50, carries VCM at slow, 3 kOhm there
+XDUMN    B         PHIB      B         VSS  sg13_lv_nmos w=1.63u l=0.13u ng=1
++        ad=0.554p as=0.554p pd=3.94u  ps=3.94u          $ half of XMAINN
+XDUMP    B         PHI       B         VDD  sg13_lv_pmos w=3.25u l=0.13u ng=1
++        ad=1.105p as=1.105p pd=7.18u  ps=7.18u          $ half of XMAINP
 .ends torcol_cds_switch
 
-* The HOLD switch is narrower than AZ, because its channel charge follows
+* The HOLD switch is smaller than AZ, because its channel charge follows
 * the OTA output level and sets the residual injection near full scale.
-.subckt torcol_cds_hold A B ON OFF VSS
-XMAIN    A         ON        B         VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
-+        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ mid-supply class, W/L 7.7, smaller step at full scale
-XMDUMMY  B         OFF       B         VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-+        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u          $ half size, takes back half the channel charge
+.subckt torcol_cds_hold A B PHI PHIB VDD VSS
+XMAINN   A         PHI       B         VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ W/L 14, lower output range at slow
+XMAINP   A         PHIB      B         A    sg13_lv_pmos w=3.6u  l=0.13u ng=1
++        ad=1.224p as=1.224p pd=7.88u  ps=7.88u          $ W/L 28, upper output range at slow
+XDUMN    B         PHIB      B         VSS  sg13_lv_nmos w=0.9u  l=0.13u ng=1
++        ad=0.306p as=0.306p pd=2.48u  ps=2.48u          $ half of XMAINN
+XDUMP    B         PHI       B         VDD  sg13_lv_pmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ half of XMAINP
 .ends torcol_cds_hold
 
 * -----------------------------------------------------------------------------
@@ -38,17 +48,15 @@ XMDUMMY  NODE      OFF       NODE      VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 * Column and test swap
 * -----------------------------------------------------------------------------
 
-.subckt torcol_cds_column VDD VSS VBST COL VSTEP TEST SAMPLE STEP
+.subckt torcol_cds_column VDD VSS COL VSTEP TEST SAMPLE STEP
 XINV     test_n    TEST      VDD       VSS  sg13g2_inv_1
 
-* The NMOS half is driven from VBST. With a VDD gate the pair measured
-* 22.6 kOhm in the middle of the column range at slow and -20 C.
-XBCOL    VDD VSS VBST test_n column_on column_off             torcol_boost
-
-XMCOLN   COL       column_on SAMPLE    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
-+        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ column class, NMOS half of the gate
-XMCOLP   COL       TEST      SAMPLE    VDD  sg13_lv_pmos w=4u    l=0.13u ng=1
-+        ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u          $ column class, PMOS half, carries the upper column range
+* The gate stays at plain drive, since it is closed for the whole of normal
+* mode and a lifted level would have no edge to restore it.
+XMCOLN   COL       test_n    SAMPLE    VSS  sg13_lv_nmos w=6.5u  l=0.13u ng=1
++        ad=2.21p  as=2.21p  pd=13.68u ps=13.68u         $ W/L 50, lower column range, 3.8 kOhm at 0.5 V at slow
+XMCOLP   COL       TEST      SAMPLE    COL  sg13_lv_pmos w=13u   l=0.13u ng=1
++        ad=4.42p  as=4.42p  pd=26.68u ps=26.68u         $ W/L 100, upper column range, well on the driven side
 XMSMPL   SAMPLE    TEST      VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u          $ rail class, grounds Cs in test
 XMSTEP   STEP      TEST      VSTEP     VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
@@ -66,21 +74,21 @@ XWSTEP   STEP      VSS       cparasitic c=2f              $ Ct bottom plate
 
 * The network holds everything around the OTA except its CMFB, so that the
 * stability bench can break the loop at the OTA gates with the same parts.
-.subckt torcol_cds_network VDD VSS VBST COL VSTEP CMPP CMPN VCMC AZ CLAMP HOLD
-+ PH1 PH2 TEST SUMP SUMN OUTP OUTN PH1_ON PH2_ON
+.subckt torcol_cds_network VDD VSS COL VSTEP CMPP CMPN VCMC AZ CLAMP HOLD
++ PH1 PH2 TEST SUMP SUMN OUTP OUTN PH1_ON PH1_OFF PH2_ON PH2_OFF
 
 * switch drivers
-XBAZ     VDD VSS VBST AZ   az_on   az_off                    torcol_boost
-XBHOLD   VDD VSS VBST HOLD hold_on hold_off                  torcol_boost
-XBPH1    VDD VSS VBST PH1  PH1_ON  ph1_off                   torcol_boost
-XBPH2    VDD VSS VBST PH2  PH2_ON  ph2_off                   torcol_boost
+XBAZ     VDD VSS AZ   az_on   az_off                        torcol_boost
+XBHOLD   VDD VSS HOLD hold_on hold_off                      torcol_boost
+XBPH1    VDD VSS PH1  PH1_ON  PH1_OFF                       torcol_boost
+XBPH2    VDD VSS PH2  PH2_ON  PH2_OFF                       torcol_boost
 
 * clamp driver
 XCLOFF   clamp_off    CLAMP      VDD VSS                     sg13g2_inv_1
 XCLON    clamp_on     clamp_off  VDD VSS                     sg13g2_inv_1
 
 * column and test inputs
-XCOLUMN  VDD VSS VBST COL VSTEP TEST sample step             torcol_cds_column
+XCOLUMN  VDD VSS COL VSTEP TEST sample step                  torcol_cds_column
 
 * positive side sampling
 XCSP1    SUMP      sample    cap_cmim  w=7u    l=7u             $ unit, 75 fF
@@ -99,12 +107,12 @@ XCTN     SUMN      VSS       cap_cmim  w=7u    l=7u             $ matches XCTP
 XCFN     SUMN      OUTP      cap_cmim  w=7u    l=7u             $ feedback unit
 
 * autozero
-XAZP     OUTN      SUMP      az_on     az_off    VSS         torcol_cds_switch
-XAZN     OUTP      SUMN      az_on     az_off    VSS         torcol_cds_switch
+XAZP     OUTN      SUMP      az_on     az_off    VDD VSS     torcol_cds_switch
+XAZN     OUTP      SUMN      az_on     az_off    VDD VSS     torcol_cds_switch
 
 * hold and output offset storage
-XHOLDP   OUTP      held_p    hold_on   hold_off  VSS         torcol_cds_hold
-XHOLDN   OUTN      held_n    hold_on   hold_off  VSS         torcol_cds_hold
+XHOLDP   OUTP      held_p    hold_on   hold_off  VDD VSS     torcol_cds_hold
+XHOLDN   OUTN      held_n    hold_on   hold_off  VDD VSS     torcol_cds_hold
 XCCP     CMPP      held_p    cap_cmim  w=14.55u l=14.55u        $ 320 fF, kc near 0.6 with the DAC and comparator
 XCCN     CMPN      held_n    cap_cmim  w=14.55u l=14.55u        $ matches XCCP
 XCLAMPP  CMPP      VCMC      clamp_on  clamp_off VSS         torcol_cds_clamp
@@ -125,10 +133,12 @@ XWCMPN   CMPN      VSS       cparasitic c=4f
 * CDS stage
 * -----------------------------------------------------------------------------
 
-.subckt torcol_cds VDD VSS VBST COL VSTEP CMPP CMPN VCM VCMC VBN VBNC VBP VBPC
+.subckt torcol_cds VDD VSS COL VSTEP CMPP CMPN VCM VCMC VBN VBNC VBP VBPC
 + AZ CLAMP HOLD PH1 PH2 TEST
-XNETWORK VDD VSS VBST COL VSTEP CMPP CMPN VCMC AZ CLAMP HOLD PH1 PH2 TEST
-+        sum_p sum_n out_p out_n ph1_on ph2_on               torcol_cds_network
+XNETWORK VDD VSS COL VSTEP CMPP CMPN VCMC AZ CLAMP HOLD PH1 PH2 TEST
++        sum_p sum_n out_p out_n ph1_on ph1_off ph2_on ph2_off
++        torcol_cds_network
 XOTA     VDD VSS sum_p sum_n out_p out_n cmfb VBN VBNC VBP VBPC  torcol_ota
-XCMFB    VDD VSS out_p out_n cmfb VCM VBN ph1_on ph2_on      torcol_cmfb
+XCMFB    VDD VSS out_p out_n cmfb VCM VBN ph1_on ph1_off ph2_on ph2_off
++        torcol_cmfb
 .ends torcol_cds

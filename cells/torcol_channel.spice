@@ -12,12 +12,11 @@
 XCLOCK   clock CLK VDD VSS                                   sg13g2_buf_2
 
 * -----------------------------------------------------------------------------
-* Bias and boost rail
+* Bias and reference
 * -----------------------------------------------------------------------------
 
 XBIAS    VDD VSS IBIAS PWR_ON COL VBN VBNC VBP VBPC VBCOL VCM VCMC
 +        torcol_bias
-XPUMP    VDD VSS clock PWR_ON VREF VBST                      torcol_pump
 
 * VREF decoupling takes the DAC's bit charge locally, so the 50 Ohm bench
 * source only restores it between bit cycles.
@@ -29,7 +28,7 @@ XWVREF   VREF VSS cparasitic c=20f                           $ VREF routing
 * CDS amplifier
 * -----------------------------------------------------------------------------
 
-XCDS     VDD VSS VBST COL VSTEP CMPP CMPN VCM VCMC VBN VBNC VBP VBPC
+XCDS     VDD VSS COL VSTEP CMPP CMPN VCM VCMC VBN VBNC VBP VBPC
 +        az clamp hold ph1 ph2 testsel                       torcol_cds
 
 * -----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * torcol_cmfb.spice         Switched-capacitor common-mode feedback
 * =============================================================================
 
-.subckt torcol_cmfb VDD VSS OUTP OUTN CMFB VCM VBN PH1 PH2
+.subckt torcol_cmfb VDD VSS OUTP OUTN CMFB VCM VBN PH1 PH1B PH2 PH2B
 
 * -----------------------------------------------------------------------------
 * Sensing capacitors
@@ -24,31 +24,47 @@ XC2N     c2_gate_n c2_out_n  cap_cmim  w=5.1u l=5.1u              $ matches XC2P
 * Refresh switches
 * -----------------------------------------------------------------------------
 
-* Every switch passes a mid-supply node, so all of them take the boosted
-* phases. The switches that leave C2 floating are minimum size, because
-* their channel charge is carried onto the sink gates every cycle and
-* shows as output common-mode ripple.
-XMRTP    c2_out_p   PH1       VCM       VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-+        ad=0.051p as=0.051p pd=0.98u  ps=0.98u          $ minimum, its charge stays on C2
-XMRBP    c2_gate_p  PH1       VBN       VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-+        ad=0.051p as=0.051p pd=0.98u  ps=0.98u          $ minimum, its charge lands on the sink gates
-XMRTN    c2_out_n   PH1       VCM       VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-+        ad=0.051p as=0.051p pd=0.98u  ps=0.98u          $ matches XMRTP
-XMRBN    c2_gate_n  PH1       VBN       VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-+        ad=0.051p as=0.051p pd=0.98u  ps=0.98u          $ matches XMRBP
+* Every switch is a complementary pair whose PMOS well sits on the side that
+* is driven while it is closed. The two halves inject charge of opposite
+* sign, so each is the other's matched half. At VBN and the CMFB node the
+* NMOS half carries the range and the PMOS half only its top.
+XMRTPN   c2_out_p   PH1       VCM       VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ W/L 14, VCM below 0.55 V
+XMRTPP   c2_out_p   PH1B      VCM       VCM  sg13_lv_pmos w=3.6u  l=0.13u ng=1
++        ad=1.224p as=1.224p pd=7.88u  ps=7.88u          $ W/L 28, VCM above 0.55 V
+XMRBPN   c2_gate_p  PH1       VBN       VSS  sg13_lv_nmos w=2.4u  l=0.13u ng=1
++        ad=0.816p as=0.816p pd=5.48u  ps=5.48u          $ W/L 18, VBN up to 0.55 V at slow
+XMRBPP   c2_gate_p  PH1B      VBN       VBN  sg13_lv_pmos w=1.3u  l=0.13u ng=1
++        ad=0.442p as=0.442p pd=3.28u  ps=3.28u          $ W/L 10, top of the VBN range
+XMRTNN   c2_out_n   PH1       VCM       VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ matches XMRTPN
+XMRTNP   c2_out_n   PH1B      VCM       VCM  sg13_lv_pmos w=3.6u  l=0.13u ng=1
++        ad=1.224p as=1.224p pd=7.88u  ps=7.88u          $ matches XMRTPP
+XMRBNN   c2_gate_n  PH1       VBN       VSS  sg13_lv_nmos w=2.4u  l=0.13u ng=1
++        ad=0.816p as=0.816p pd=5.48u  ps=5.48u          $ matches XMRBPN
+XMRBNP   c2_gate_n  PH1B      VBN       VBN  sg13_lv_pmos w=1.3u  l=0.13u ng=1
++        ad=0.442p as=0.442p pd=3.28u  ps=3.28u          $ matches XMRBPP
 
 * -----------------------------------------------------------------------------
 * Transfer switches
 * -----------------------------------------------------------------------------
 
-XMTTP    c2_out_p   PH2       OUTP      VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-+        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u          $ mid-supply class, output up to VCM + 128 mV
-XMTBP    c2_gate_p  PH2       CMFB      VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-+        ad=0.051p as=0.051p pd=0.98u  ps=0.98u          $ minimum, its charge lands on the sink gates
-XMTTN    c2_out_n   PH2       OUTN      VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-+        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u          $ matches XMTTP
-XMTBN    c2_gate_n  PH2       CMFB      VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-+        ad=0.051p as=0.051p pd=0.98u  ps=0.98u          $ matches XMTBP
+XMTTPN   c2_out_p   PH2       OUTP      VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ W/L 14, lower output range
+XMTTPP   c2_out_p   PH2B      OUTP      OUTP sg13_lv_pmos w=3.6u  l=0.13u ng=1
++        ad=1.224p as=1.224p pd=7.88u  ps=7.88u          $ W/L 28, upper output range
+XMTBPN   c2_gate_p  PH2       CMFB      VSS  sg13_lv_nmos w=2.4u  l=0.13u ng=1
++        ad=0.816p as=0.816p pd=5.48u  ps=5.48u          $ W/L 18, CMFB node up to 0.55 V at slow
+XMTBPP   c2_gate_p  PH2B      CMFB      CMFB sg13_lv_pmos w=1.3u  l=0.13u ng=1
++        ad=0.442p as=0.442p pd=3.28u  ps=3.28u          $ W/L 10, top of the CMFB range
+XMTTNN   c2_out_n   PH2       OUTN      VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ matches XMTTPN
+XMTTNP   c2_out_n   PH2B      OUTN      OUTN sg13_lv_pmos w=3.6u  l=0.13u ng=1
++        ad=1.224p as=1.224p pd=7.88u  ps=7.88u          $ matches XMTTPP
+XMTBNN   c2_gate_n  PH2       CMFB      VSS  sg13_lv_nmos w=2.4u  l=0.13u ng=1
++        ad=0.816p as=0.816p pd=5.48u  ps=5.48u          $ matches XMTBPN
+XMTBNP   c2_gate_n  PH2B      CMFB      CMFB sg13_lv_pmos w=1.3u  l=0.13u ng=1
++        ad=0.442p as=0.442p pd=3.28u  ps=3.28u          $ matches XMTBPP
 
 * -----------------------------------------------------------------------------
 * Wire loads
