@@ -33,17 +33,20 @@ XMPBP    PHIB      on        VDD       VDD  sg13_lv_pmos w=4u    l=0.13u ng=1
 * -----------------------------------------------------------------------------
 
 * PHI is charged to VDD through the series pair, which kick opens before it
-* lifts PHI through the lift capacitor. The keeper holds PHI at VDD while IN
+* lifts PHI through the lift capacitor. The kick device sits at VDD, so the
+* node between the two is held whenever the switch is open. With the order
+* reversed that node rested on leakage alone, and the channel's operating
+* point failed at slow and -20 C. The keeper holds PHI at VDD while IN
 * stays high, so no gate level rests on charge that no edge restores, and the
 * lift itself decays over about half a microsecond. The keeper is gated from
 * the delay line, so its gate edges land while PHI is driven and do not
 * couple onto the lifted level.
 XMDOWN   PHI       PHIB      VSS       VSS  sg13_lv_nmos w=2u    l=0.13u ng=1
 +        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u          $ 250 fF to VSS in 1 ns at slow
-XMUPA    charge    PHIB      VDD       VDD  sg13_lv_pmos w=6u    l=0.13u ng=1
+XMUPB    charge    kick      VDD       VDD  sg13_lv_pmos w=6u    l=0.13u ng=1
 +        ad=2.04p  as=2.04p  pd=12.68u ps=12.68u         $ series pull-up, PHI near VDD before the kick
-XMUPB    PHI       kick      charge    VDD  sg13_lv_pmos w=6u    l=0.13u ng=1
-+        ad=2.04p  as=2.04p  pd=12.68u ps=12.68u         $ matched to XMUPA
+XMUPA    PHI       PHIB      charge    VDD  sg13_lv_pmos w=6u    l=0.13u ng=1
++        ad=2.04p  as=2.04p  pd=12.68u ps=12.68u         $ matched to XMUPB
 * One long keeper and not two in series, because the node between two
 * quasi-static long channels swung to -12 V at their turn-on in the switches
 * bench at slow.

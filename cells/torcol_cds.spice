@@ -9,19 +9,21 @@
 * A is the driven side and B the side that floats when the switch opens, so
 * the dummies sit on B and the main PMOS well is tied to A. Each dummy is
 * gated by the other half's phase and takes back half of its channel charge.
+* At W/L 25 and 50 the AZ switch left 0.28 LSB of clamp step at typical, so
+* it has the smallest size that the conduction and stability rows allow.
 .subckt torcol_cds_switch A B PHI PHIB VDD VSS
-XMAINN   A         PHI       B         VSS  sg13_lv_nmos w=3.25u l=0.13u ng=1
-+        ad=1.105p as=1.105p pd=7.18u  ps=7.18u          $ W/L 25, lower range, sets the AZ phase margin at slow
-XMAINP   A         PHIB      B         A    sg13_lv_pmos w=6.5u  l=0.13u ng=1
-+        ad=2.21p  as=2.21p  pd=13.68u ps=13.68u         $ W/L 50, carries VCM at slow, 3 kOhm there
-XDUMN    B         PHIB      B         VSS  sg13_lv_nmos w=1.63u l=0.13u ng=1
-+        ad=0.554p as=0.554p pd=3.94u  ps=3.94u          $ half of XMAINN
-XDUMP    B         PHI       B         VDD  sg13_lv_pmos w=3.25u l=0.13u ng=1
-+        ad=1.105p as=1.105p pd=7.18u  ps=7.18u          $ half of XMAINP
+XMAINN   A         PHI       B         VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ W/L 14, lower range, 70 deg AZ margin at slow
+XMAINP   A         PHIB      B         A    sg13_lv_pmos w=3.6u  l=0.13u ng=1
++        ad=1.224p as=1.224p pd=7.88u  ps=7.88u          $ W/L 28, carries VCM at slow
+XDUMN    B         PHIB      B         VSS  sg13_lv_nmos w=0.9u  l=0.13u ng=1
++        ad=0.306p as=0.306p pd=2.48u  ps=2.48u          $ half of XMAINN
+XDUMP    B         PHI       B         VDD  sg13_lv_pmos w=1.8u  l=0.13u ng=1
++        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ half of XMAINP
 .ends torcol_cds_switch
 
-* The HOLD switch is smaller than AZ, because its channel charge follows
-* the OTA output level and sets the residual injection near full scale.
+* The HOLD switch has the AZ sizes, since its channel charge follows the
+* OTA output and the conduction row sets both.
 .subckt torcol_cds_hold A B PHI PHIB VDD VSS
 XMAINN   A         PHI       B         VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
 +        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ W/L 14, lower output range at slow
