@@ -10,37 +10,39 @@
 * Tester
 * -----------------------------------------------------------------------------
 
-* Each test conversion starts 440 ns after the previous one. TEST falls 30 ns
-* after the code is delivered, which ends the capture state on the next rising
-* edge with a normal conversion, and rises again in time for the following start.
-.param period  = 440n
+* Each test conversion starts 520 ns after the previous one. A change of
+* TEST enters two cycles of AZ before the next conversion, so TEST rises
+* 50 ns ahead of each test conversion (the first during the wake preamble)
+* and falls 30 ns after its code is delivered, which ends the capture state
+* with a normal conversion.
+.param period   = 520n
 .param pedestal = 36m
-.param step1   = {pedestal+64m}
-.param step2   = {pedestal+128m}
-.param step3   = {pedestal+192m}
+.param step1    = {pedestal+64m}
+.param step2    = {pedestal+128m}
+.param step3    = {pedestal+192m}
 
 VTESTSRC test_source 0 pwl(
-+ 0 0 {tconv0-10n} 0 {tconv0-9.8n} {vdd}
++ 0 0 {tconv0-100n} 0 {tconv0-99.8n} {vdd}
 + {tconv0+230n} {vdd} {tconv0+230.2n} 0
-+ {tconv0+period-10n} 0 {tconv0+period-9.8n} {vdd}
++ {tconv0+period-50n} 0 {tconv0+period-49.8n} {vdd}
 + {tconv0+period+230n} {vdd} {tconv0+period+230.2n} 0
-+ {tconv0+2*period-10n} 0 {tconv0+2*period-9.8n} {vdd}
++ {tconv0+2*period-50n} 0 {tconv0+2*period-49.8n} {vdd}
 + {tconv0+2*period+230n} {vdd} {tconv0+2*period+230.2n} 0
-+ {tconv0+3*period-10n} 0 {tconv0+3*period-9.8n} {vdd}
++ {tconv0+3*period-50n} 0 {tconv0+3*period-49.8n} {vdd}
 + {tconv0+3*period+230n} {vdd} {tconv0+3*period+230.2n} 0)
 RTEST    test_source test 50
 
-* The step rises in the PIXRST cycle and returns to zero in the capture state,
-* where the amplifier is back in auto-zero.
+* The step rises in the PIXRST cycle and returns to zero in the capture
+* state, where the amplifier is back in auto-zero.
 VSTEPSRC step_source 0 pwl(
 + 0 0 {tconv0+41n} 0 {tconv0+41.2n} {pedestal}
-+ {tconv0+150n} {pedestal} {tconv0+150.2n} 0
++ {tconv0+212n} {pedestal} {tconv0+212.2n} 0
 + {tconv0+period+41n} 0 {tconv0+period+41.2n} {step1}
-+ {tconv0+period+150n} {step1} {tconv0+period+150.2n} 0
++ {tconv0+period+212n} {step1} {tconv0+period+212.2n} 0
 + {tconv0+2*period+41n} 0 {tconv0+2*period+41.2n} {step2}
-+ {tconv0+2*period+150n} {step2} {tconv0+2*period+150.2n} 0
++ {tconv0+2*period+212n} {step2} {tconv0+2*period+212.2n} 0
 + {tconv0+3*period+41n} 0 {tconv0+3*period+41.2n} {step3}
-+ {tconv0+3*period+150n} {step3} {tconv0+3*period+150.2n} 0)
++ {tconv0+3*period+212n} {step3} {tconv0+3*period+212.2n} 0)
 RSTEP    step_source vstep 50
 
 IHIT photodiode 0 0
