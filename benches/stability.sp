@@ -3,6 +3,7 @@
 * =============================================================================
 
 .include cells/torcol_cds.spice
+.include cells/torcol_bias.spice
 .include benches/parts/torcol_bench_bias.spice
 .include benches/parts/torcol_pixel.spice
 
@@ -14,6 +15,8 @@
 .param idm    = 0
 .param vcmi   = 0
 .param icmi   = 0
+.param vbuf   = 0
+.param ibuf   = 0
 
 * -----------------------------------------------------------------------------
 * Supplies, bias and column
@@ -21,8 +24,17 @@
 
 VDD      vdd       0         {vdd}
 XIBIAS   ibias     0         torcol_bench_bias
+
+* These three instances are the contents of torcol_bias, with probes in the
+* feedback of both buffers.
 XBIAS    vdd 0 ibias vdd col vbn vbnc vbp vbpc vbcol vcm vcmc
-+        torcol_bias
++        power_off vcm_ref vcmc_ref                          torcol_bias_core
+XVCM     vdd 0 vbn power_off vcm_ref vcm vcm_sense           torcol_bias_vcm
+XVCMC    vdd 0 vbp vcmc_ref vcmc vcmc_sense                  torcol_bias_vcmc
+VPROBEM  vcm_sense  vcm      dc 0 ac {vbuf}
+VPROBEK  vcmc_sense vcmc     dc 0 ac {vbuf}
+IINJM    0          vcm_sense  dc 0 ac {ibuf}
+IINJK    0          vcmc_sense dc 0 ac {ibuf}
 
 * The pixel is held in reset so that the column sits at its reset level.
 XPIXEL   vdd 0 col vdd photodiode                            torcol_pixel
@@ -110,6 +122,8 @@ XCOMP    vdd 0 cmpp cmpn 0 comp comp_n                       torcol_comp
 set num_threads=1
 let margins_dm = vector(4)
 let margins_cm = vector(4)
+let margins_vcm = vector(4)
+let margins_vcmc = vector(4)
 let n = 0
 while n lt 4
   if n lt 2
@@ -175,12 +189,60 @@ while n lt 4
   let a0 = mag_dm[0]
   let e = {$voltage_plot}.ota_unity/1e6
   echo "state $&n: differential $&a deg at $&b MHz (T0 $&a0 dB), common mode $&c deg at $&d MHz, OTA unity gain $&e MHz"
+
+  * buffer loops, voltage injection
+  alterparam idm  = 0
+  alterparam icmi = 0
+  alterparam vbuf = 1
+  alterparam ibuf = 0
+  reset
+  ac dec 40 1k 10g
+  let tv_vcm = -v(vcm)/v(vcm_sense)
+  let tv_vcmc = -v(vcmc)/v(vcmc_sense)
+  set buffer_plot = $curplot
+
+  * buffer loops, current injection
+  alterparam vbuf = 0
+  alterparam ibuf = 1
+  reset
+  ac dec 40 1k 10g
+  let ti_vcm = i(vprobem)/(1 - i(vprobem))
+  let ti_vcmc = i(vprobek)/(1 - i(vprobek))
+  alterparam ibuf = 0
+
+  let tv = {$buffer_plot}.tv_vcm
+  let loop_vcm = (tv*ti_vcm - 1)/(tv + ti_vcm + 2)
+  let tv = {$buffer_plot}.tv_vcmc
+  let loop_vcmc = (tv*ti_vcmc - 1)/(tv + ti_vcmc + 2)
+  let mag_vcm = db(loop_vcm)
+  let mag_vcmc = db(loop_vcmc)
+  let phase_vcm = 180/pi*cph(loop_vcm)
+  let phase_vcmc = 180/pi*cph(loop_vcmc)
+  if (mag_vcm[0] le 0) or (mag_vcmc[0] le 0)
+    echo "buffer loop gain below unity at the sweep start, state $&n"
+    quit 1
+  end
+  meas ac ugf_vcm when mag_vcm=0 fall=1
+  meas ac ph_vcm find phase_vcm when mag_vcm=0 fall=1
+  meas ac ugf_vcmc when mag_vcmc=0 fall=1
+  meas ac ph_vcmc find phase_vcmc when mag_vcmc=0 fall=1
+  let margins_vcm[n] = 180 + ph_vcm
+  let margins_vcmc[n] = 180 + ph_vcmc
+  let a = margins_vcm[n]
+  let b = ugf_vcm/1e6
+  let c = margins_vcmc[n]
+  let d = ugf_vcmc/1e6
+  echo "state $&n: VCM buffer $&a deg at $&b MHz, VCMC buffer $&c deg at $&d MHz"
   let n = n + 1
 end
 let pm_deg = minimum(margins_dm)
 let pm_cm_deg = minimum(margins_cm)
+let pm_vcm_deg = minimum(margins_vcm)
+let pm_vcmc_deg = minimum(margins_vcmc)
 echo "pm_deg = $&pm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"
+echo "pm_vcm_deg = $&pm_vcm_deg"
+echo "pm_vcmc_deg = $&pm_vcmc_deg"
 .endc
 
 .end
