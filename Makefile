@@ -9,7 +9,7 @@ RTL      := rtl/torcol_sar.sv rtl/torcol_sar_cosim.sv
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl channel test clean
+.PHONY: all rtl channel check crossings test clean
 
 all: rtl
 
@@ -37,10 +37,34 @@ channel: rtl
 	@grep '^conversion ' build/signoff/torcol.sim.convert/spec/convert/typical/run.log
 
 # -----------------------------------------------------------------------------
+# Measurement scripts
+# -----------------------------------------------------------------------------
+
+check:
+	@passed=0; failed=0; for script in tests/test_*.py; do \
+	  if python3 $$script; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	done; echo "$$passed passed, $$failed failed"; [ $$failed -eq 0 ]
+
+# -----------------------------------------------------------------------------
+# Crossings
+# -----------------------------------------------------------------------------
+
+# Run outside CI. Each block's shortest bench at the corners of
+# crossings/torcol_crossings.toml, one run at a time.
+CROSSINGS := fast_low slow_bcs fast_wcs
+CROSSING_BENCHES := startup stability switches convert
+
+crossings: rtl
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim crossings/torcol_crossings.toml $$bench --corner $$corner \
+	    --out build/crossings/$$bench.$$corner || true; \
+	done; done
+
+# -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
 
-test: rtl
+test: rtl check
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -78,9 +78,12 @@ def fail(message):
 def read_steps(text, count):
     steps = {}
     for line in text.splitlines():
-        match = re.match(r"^hit (\d+) (\S+)$", line.strip())
-        if match:
-            steps[int(match.group(1))] = float(match.group(2))
+        if not line.startswith("hit "):
+            continue
+        match = re.match(r"^hit (\d+) ([-+0-9.eE]+)$", line.strip())
+        if not match:
+            fail(f"unreadable line: {line.strip()}")
+        steps[int(match.group(1))] = float(match.group(2))
     missing = [k for k in range(1, count) if k not in steps]
     if missing:
         fail(f"no column step for hits {missing}")

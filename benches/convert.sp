@@ -28,7 +28,7 @@ IHIT photodiode 0 pwl(
 VTEST  test  0 0
 VSTEP  vstep 0 0
 
-.tran 0.1n 1.61u
+.tran 0.1n 1.61u 0 0.2n
 
 * -----------------------------------------------------------------------------
 * Measurement

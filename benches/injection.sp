@@ -28,7 +28,7 @@ IHIT photodiode 0 pwl(
 VTEST  test  0 0
 VSTEP  vstep 0 0
 
-.tran 0.1n {tconv3+100n}
+.tran 0.1n {tconv3+100n} 0 0.2n
 
 * -----------------------------------------------------------------------------
 * Measurement

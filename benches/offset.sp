@@ -9,11 +9,12 @@
 * Supplies and bias
 * -----------------------------------------------------------------------------
 
-.param vref  = 0.086
-.param t0    = 200n
-.param t1    = 1310n
-.param dvcal = 4m
-.param vcol  = 0.5
+.param vref     = 0.086
+.param t0       = 200n
+.param ramptime = 500n
+.param t1       = {t0+ramptime+200n}
+.param dvcal    = 4m
+.param vcol     = 0.5
 
 * A shunt of 1 TOhm on every node lets the power-down operating point
 * converge at slow. It draws 1 pA per volt.
@@ -86,14 +87,16 @@ RLATCH   latch_source latch 50
 
 * The DAC reference sits at VREF while the clamp and HOLD sample, steps down
 * once HOLD is open and then ramps, moving CMPP alone through the zero-code
-* array until the comparator trips.
-.param rampdown = 75m
-.param rampup   = 45m
-.param ramptime = 1000n
-VREFSRC  vref_source 0 pwl(0 {vref} {t0+95n} {vref} {t0+96n} {vref-rampdown}
-+                          {t0+100n} {vref-rampdown} {t0+100n+ramptime} {vref+rampup}
-+                          {t1-5n} {vref} {t1+95n} {vref} {t1+96n} {vref-rampdown}
-+                          {t1+100n} {vref-rampdown} {t1+100n+ramptime} {vref+rampup})
+* array until the comparator trips. Each ramp spans 28 mV of VREF, about
+* 5 mV either side of the input-referred trip, in 0.56 mV steps (0.21 mV at
+* the input). The second ramp is shifted by 10.8 mV, the trip shift that
+* the 4 mV calibration step gave in a nominal run.
+.param span     = 28m
+.param shift    = 10.8m
+VREFSRC  vref_source 0 pwl(0 {vref} {t0+95n} {vref} {t0+96n} {vref-span/2}
++                          {t0+100n} {vref-span/2} {t0+100n+ramptime} {vref+span/2}
++                          {t1-5n} {vref} {t1+95n} {vref} {t1+96n} {vref-shift-span/2}
++                          {t1+100n} {vref-shift-span/2} {t1+100n+ramptime} {vref-shift+span/2})
 RREF     vref_source vref_dac 50
 
 .csparam start0   = {t0}
@@ -103,13 +106,14 @@ RREF     vref_source vref_dac 50
 .csparam calstep  = {dvcal}
 .csparam rampspan = {ramptime}
 
-.tran 0.1n {t1+110n+ramptime}
+.tran 0.1n {t1+110n+ramptime} 0 0.2n
 
 * -----------------------------------------------------------------------------
 * Measurement
 * -----------------------------------------------------------------------------
 
-* The trip is the reference at the first decision that reads CMPP above CMPN.
+* The trip is the reference midway between the latch edges of the last
+* decision that reads CMPP below CMPN and the first that reads it above.
 * A run whose ramp does not bracket the trip prints no figure.
 .control
 set num_threads=1
@@ -134,7 +138,9 @@ while n lt 2
   while k lt decisions
     let index = floor((starts[n] + 110n + k*10n + 4n)/tstep + 0.5)
     if (found[n] = 0) and (v(comp)[index] gt half)
-      let trips[n] = v(vref_dac)[index]
+      let edge = floor((starts[n] + 110n + k*10n)/tstep + 0.5)
+      let before = floor((starts[n] + 100n + k*10n)/tstep + 0.5)
+      let trips[n] = (v(vref_dac)[edge] + v(vref_dac)[before])/2
       let found[n] = 1
     end
     let k = k + 1

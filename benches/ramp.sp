@@ -16,12 +16,16 @@
 * which rises by 1 mV per conversion from 16.5 mV, so the 32 conversions
 * cover codes 8 to 23 twice each. The codes are judged against the column's
 * measured step, and the spacing of the measured steps is a figure of its own.
+* Two lead-in conversions at the first level come first, because the column
+* steps of the first conversions after power-up wandered by up to 0.17 mV
+* while the bias settled.
 .param dvfirst = 16.5
 .param dvstep  = 1
 .param steps   = 32
+.param lead    = 2
 
 VWINDOW  window 0 pulse(0 1 {tconv0-35n} 0.5n 0.5n 4n 200n)
-BLEVEL   level  0 v = {dvfirst} + {dvstep}*floor((time - {tconv0} + 40n)/200n)
+BLEVEL   level  0 v = {dvfirst} + {dvstep}*max(floor((time - {tconv0} + 40n)/200n) - {lead}, 0)
 BHIT     photodiode 0 i = 1u * v(window) * ({hit0} + {hit1}*v(level)
 +        + {hit2}*v(level)*v(level) + {hit3}*v(level)*v(level)*v(level))
 
@@ -29,8 +33,9 @@ VTEST  test  0 0
 VSTEP  vstep 0 0
 
 .csparam conversions = {steps}
+.csparam rampstart   = {tconv0+lead*200n}
 
-.tran 0.1n {tconv0+steps*200n+120n}
+.tran 0.1n {tconv0+(lead+steps)*200n+120n} 0 0.2n
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -44,7 +49,7 @@ let period = 200n
 
 run
 let tend = time[length(time) - 1]
-if tend < tfirst + conversions*200n
+if tend < rampstart + conversions*200n + 100n
   echo "transient ended early at $&tend s"
   quit 1
 end
@@ -57,7 +62,7 @@ let spread = 0
 let reversals = 0
 let k = 0
 while k lt conversions
-  let t0    = tfirst + k*period
+  let t0    = rampstart + k*period
   let vsig  = v(col)[floor((t0 + 19.5n)/tstep + 0.5)]
   let vrst  = v(col)[floor((t0 + 89.5n)/tstep + 0.5)]
   let dvmv  = (vrst - vsig)*1000

@@ -81,7 +81,7 @@ XCOMPL   vdd 0 cmpp_low cmpn_low 0 comp_low comp_n_low       torcol_comp
 * converge at slow with the CMFB gate preset high. It draws 1 pA per volt.
 .option rshunt=1e12
 
-.tran 0.1n {tstop}
+.tran 0.1n {tstop} 0 0.2n
 
 * -----------------------------------------------------------------------------
 * Measurement

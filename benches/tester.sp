@@ -49,7 +49,7 @@ IHIT photodiode 0 0
 
 .csparam test_period = {period}
 
-.tran 0.1n {tconv0+3*period+230n}
+.tran 0.1n {tconv0+3*period+230n} 0 0.2n
 
 * -----------------------------------------------------------------------------
 * Measurement

@@ -128,3 +128,85 @@ held for the plan and are now part of the benches.
        a long power-down. Its first conversion enters the same figure, so a
        wrong one pushes the wake time past 800 ns.
      - wake (wake)
+
+3. Review after the first cut
+=============================
+
+The first transistor-level cut converted at all three corners on the
+schematic but missed four rows and took 61 minutes of CI. Findings R10 to R12
+come from reading its netlists, benches and figures, and R13 to R17 from a
+second reading of the changed plan by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The regulated pump rail sagged to 1.36 V at slow and -20 C, where the
+       HOLD switch read 252 kOhm and a CMFB switch 572 kOhm. It overshot to
+       1.57 V at start-up, its shifters stepped 1.94 V across a pair, and the
+       pump drew 59 uA, leaving active power at 302 uW.
+     - Blocking
+     - Pump and rail removed. Every mid-supply switch is complementary, with
+       its NMOS gate at VDD lifted by at most 0.07 of VDD through a 16 fF
+       capacitor in its own driver, re-armed at every opening and held at VDD
+       by a keeper.
+     - switches (switch_conduction, switch_stress), injection
+       (charge_injection), power (active_power)
+   * - R11
+     - The mapped sequencer's kit cells leak 1.47 uA of the 2.08 uA at fast
+       and 85 C.
+     - Blocking
+     - A PMOS header that PWR_ON controls cuts the logic supply in power-down.
+     - power (powerdown_current)
+   * - R12
+     - While the logic supply is down or rising its outputs float and its
+       reset cannot act, which the co-simulated RTL does not show.
+     - Blocking on silicon
+     - Always-on cells hold every output at its power-down state until the
+       logic supply is up, and the reset is held until then.
+     - power (power_conversion, powerdown_current)
+   * - R13
+     - A lifted gate floats and follows its node. At fast, AZ closing on an
+       output near 0.1 V and pulling it to 0.6 V would raise the gate to
+       about 1.67 V.
+     - Blocking
+     - A 174 fF capacitor from each lifted gate to VSS bounds the coupling to
+       about 0.06 of the node's swing. The switches bench closes each switch
+       at one end of its range and slews the node to the other.
+     - switches (switch_stress at every corner)
+   * - R14
+     - The AZ switch's resistance with Cf across it adds a lag doublet in the
+       AZ loop, so a switch sized for 10 kOhm alone leaves about 43 degrees.
+     - Blocking
+     - The stability bench runs the real AZ switch and driver, and the AZ
+       switch was sized from it at slow (W/L 14 and 28).
+     - stability (stability at every corner)
+   * - R15
+     - The power-down budget dropped measured branches outside the sequencer
+       and had no line for the always-on cells.
+     - Costs margin
+     - Budget lines for the header, the always-on cells, the analog blocks
+       and the IBIAS pin, each printed by the power bench at fast.
+     - power (powerdown_current and its branch figures)
+   * - R16
+     - At 20 s of CPU a conversion the built specification does not fit
+       30 minutes of CI on 8 cores.
+     - Costs the CI aim
+     - The pump is gone, the decks run at reltol 1e-3 with a 0.2 ns maximum
+       step (compared at typical in the design notes), the ramp runs exactly
+       32 conversions and the offset bench's ramps are shorter.
+     - The clean-clone CI wall time and the run-time table in the README
+   * - R17
+     - The drawn core had no locked configuration, and the schematic
+       stability bench would lose the core's wire loads once drawn.
+     - Blocking judging the drawn core
+     - ``signoff/cds.toml`` of kind analog includes the locked
+       ``signoff/cds.limits.toml``. The stability bench adds the core's
+       extracted wire loads as cparasitic.
+     - signoff run on signoff/cds.toml (core_startup, DRC, LVS), stability
