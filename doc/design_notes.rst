@@ -332,3 +332,143 @@ ngspice run of ``torcol_pump`` alone at typical with a 3 uA load, the pump drew
 flying capacitors left that current unchanged, so it does not go into the
 delivered charge. Its phase generator, level shifters and regulation loop
 are the remaining suspects and are not traced yet.
+
+11. Complementary switches without the pump
+===========================================
+
+The pump and its rail were removed, and every mid-supply switch became a
+complementary pair with its own driver (``torcol_boost``). Each failure below
+was met in ``signoff sim`` runs of the switches, injection and stability
+benches, or in scratch ngspice runs of one driver, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PHI reached only 0.54 V at slow in a scratch driver run.
+     - The lift came 0.5 ns after closing, before the pull-up had charged
+       PHI.
+     - The delay line to the lift capacitor was lengthened (L of 1.5 um),
+       giving about 2.4 ns at slow and 2.1 ns at fast.
+   * - A spike of 1.437 V on PHI at fast.
+     - A keeper gated by PHIB coupled its gate edges onto the lifted PHI.
+     - The keeper is gated from the delay line, so its edges land while PHI
+       is driven.
+   * - stress_v of 13.0 V at slow.
+     - Two 12 um keepers in series left a node between them that swung to
+       -12 V at their turn-on.
+     - One keeper of 24 um length.
+   * - stress_v of 1.495 V at fast.
+     - A 20 fF lift capacitor.
+     - 16 fF, and the smaller AZ switch below brought it to 1.469 V.
+   * - 10.4, 10.0 and 9.9 kOhm at slow for the VCM, output and HOLD switches
+       at W/L 10 and 20.
+     - Closing at the top of the range and sweeping down, the lift decays
+       and the gate loses its coupling.
+     - W/L 14 and 28, and 18 at VBN and the CMFB node. The worst switch now
+       reads 7.44 kOhm.
+   * - 0.284 LSB of residual injection at typical with the AZ switch at W/L
+       25 and 50.
+     - Almost all of it was the clamp storing the AZ switch's step.
+     - AZ at W/L 14 and 28 gives 0.188 LSB, with 69.7 degrees of AZ loop
+       margin at slow.
+   * - The switches bench printed ``meas`` results as figures.
+     - signoff reads every ``name = value`` line as a figure.
+     - The on-resistance averages come from a linearised run and plain means.
+
+The stability bench reads AZ without its lift, because the keepers hold PHI
+at VDD at DC. That is the lower margin.
+
+12. Operating point of the power-down state at slow
+===================================================
+
+With the complementary CMFB switches every channel deck stopped at slow and
+-20 C in its operating point, after gmin and source stepping, with every node
+NaN (``signoff sim signoff/torcol.toml injection --corner slow``). A scratch
+copy of the deck converged once a 1 TOhm shunt was added to the eight nodes
+of the CMFB refresh capacitors and to no other group of nodes. In power-down
+both CMFB phases are open, so C2 and the internal node of its cap_cmim model
+have no DC path, and the off-state leakage of the NMOS and PMOS halves at
+-20 C no longer defines them. Holding PH1 closed in power-down gives C2 a
+path to VCM and VBN, which are both clamped to VSS there.
+
+13. Tester steps one code low at slow and fast
+==============================================
+
+The tester bench read the reference conversion as code 4 and the steps as
+11, 19 and 27 at fast (``signoff sim signoff/torcol.toml tester --corner
+fast``, schematic). Returning the step in the capture state instead of
+during the SAR cycles changed nothing. A scratch copy that printed CMPP-CMPN
+after HOLD gave 18.3, 54.6, 91.8 and 129.1 mV, a line through the three steps
+with an intercept of -3.5 mV at the comparator node, about -0.76 LSB. At the
+start of every test conversion the input plate of Cs moves from the column
+level (0.73 V at fast) to VSS, and the OTA cannot settle that step on one
+summing node within the 20 ns of AZ. The residual is stored by the clamp and
+recovered during AMP, so every test conversion carries the same offset, which
+put the reference conversion against a code transition.
+
+A scratch copy with the input plate left floating in test mode broke the
+balance of the two summing nodes and gave a gain 35% high. The fix is in the
+sequencer. A change of the test selection now enters the last two cycles of
+the wake preamble, so AZ is held for 40 ns after the swap. The same run then
+gave 20.0, 57.6, 94.9 and 132.2 mV, an intercept of -0.73 mV, and codes 4, 12,
+20 and 28.
+
+14. Column steps alternating over two conversions
+=================================================
+
+A conversion holds nine CMFB pulses, because PH1 and PH2 pause in the cycle
+before HOLD opens. With a free-running phase, odd and even conversions began
+on different phases, so the CMFB kick coupled onto the column through AZ and
+Cs differed between them. Every conversion now starts on PH1 (an Icarus run
+of the sequencer counts five PH1 and four PH2 pulses in every conversion).
+
+15. Simulation options
+======================
+
+The decks run at reltol 1e-3 with a maximum time step of 0.2 ns, against
+reltol 1e-4 and 0.1 ns before. The comparison runs below were made at typical
+on the schematic with the complementary switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol 1e-4, 0.1 ns
+     - reltol 1e-3, 0.2 ns
+   * - convert codes
+     - 3, 12, 23, 31, 31
+     - 3, 12, 23, 31, 31
+   * - convert column steps (mV)
+     - 6.755, 24.78, 46.72, 70.75, 98.19
+     - 6.787, 24.83, 46.79, 70.31, 97.39
+   * - convert CPU
+     - 231 s
+     - 110 s
+   * - injection residual
+     - 0.188 LSB
+     - 0.188 LSB
+
+The codes agree, the column steps agree within 0.1 mV below full scale and
+within 1% above it, and the residual within 0.001 LSB. Scratch runs of the
+hit calibration deck at typical showed why the step was not raised further.
+At 0.3 and 0.5 ns the column step of single hits jumped by up to 3 and 4 mV
+against its neighbours, while 0.1 and 0.2 ns agreed.
+
+16. Ramp hits
+=============
+
+The bench pixel's column step grows faster than the hit charge, from 0.4
+times the intended step at small hits to 1.7 at 57 mV, because the row
+select pins the column near the reset level. A ramp of evenly rising hits
+therefore gave steps of 0.9 to 1.3 mV. ``benches/calibrate_hits.py`` now runs
+the bench pixel and bias at each corner and fits the hit current as a cubic
+in the column step, which ``benches/parts/torcol_hits.spice`` holds. The ramp
+bench prints the spread of its measured steps against 1 mV. In its first run
+at typical the steps after the eighth conversion lay within 1% of 1 mV, but
+the first eight wandered between 0.90 and 1.17 mV while the bias settled
+after power-up (16.7%). Two lead-in conversions now precede the 32 that are
+judged.
