@@ -472,3 +472,20 @@ at typical the steps after the eighth conversion lay within 1% of 1 mV, but
 the first eight wandered between 0.90 and 1.17 mV while the bias settled
 after power-up (16.7%). Two lead-in conversions now precede the 32 that are
 judged.
+
+17. Common-mode ripple from the CMFB switches
+=============================================
+
+With the complementary CMFB switches the startup bench read 745 ns at fast
+(``signoff sim signoff/torcol.toml startup --corner fast``, schematic), the
+last sample of the run, against 375 to 405 ns before. A scratch copy that
+printed every sample showed the output common mode settled but rippling with
+the 40 ns CMFB period between 683.7 and 693.4 mV, so one sample in four lay
+6.5 mV from the period's mean. The same bench at fast process, 1.32 V, 85 C
+with wcs passives also read 745 ns. At VBN and the CMFB node the PMOS half of
+each switch has almost no channel, so the NMOS half's charge lands on the sink
+gates at every opening. NMOS dummies of half the switch width on those two
+nodes, gated by the PMOS phase, gave 395 ns at fast but 745 ns at typical,
+where the ripple turned over to 11 mV. Quarter-width dummies give 355 ns at
+typical, 425 ns at slow and 395 ns at fast, and 395 ns at the fast and wcs
+crossing.
