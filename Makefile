@@ -9,7 +9,7 @@ RTL      := rtl/torcol_sar.sv rtl/torcol_sar_cosim.sv
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl channel test clean
+.PHONY: all rtl layout channel test clean
 
 all: rtl
 
@@ -27,6 +27,18 @@ $(BUILD)/torcol_sequencer_cells.spice: rtl/torcol_sar.sv flow/torcol_sar_synth.y
 	mkdir -p $(BUILD)
 	yosys -q -s flow/torcol_sar_synth.ys
 	python3 flow/torcol_spice_ports.py $(BUILD)/torcol_sar_mapped.spice $@
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+CORE_CELLS := cells/torcol_cds.spice cells/torcol_ota.spice cells/torcol_cmfb.spice cells/torcol_boost.spice
+
+layout: build/gds/torcol_cds.gds
+
+build/gds/torcol_cds.gds: layout/torcol_cds.py $(CORE_CELLS)
+	$(PYTHON_EXE) layout/torcol_cds.py
 
 # -----------------------------------------------------------------------------
 # Typical conversion

@@ -1,0 +1,549 @@
+# =============================================================================
+# torcol_cds.py             CDS core layout on kit PCells
+# =============================================================================
+
+import os
+import re
+import sys
+
+PDK_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [PDK_PYTHON, PDK_PYTHON + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "torcol_cds.gds")
+CELLS  = ["torcol_cds", "torcol_ota", "torcol_cmfb", "torcol_boost"]
+KIT    = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# -----------------------------------------------------------------------------
+# Layers and rules
+# -----------------------------------------------------------------------------
+
+LAYERS = {
+    "activ":   (1, 0),    "poly":    (5, 0),    "cont":    (6, 0),
+    "metal1":  (8, 0),    "psd":     (14, 0),   "via1":    (19, 0),
+    "metal2":  (10, 0),   "via2":    (29, 0),   "metal3":  (30, 0),
+    "nwell":   (31, 0),   "via3":    (49, 0),   "metal4":  (50, 0),
+    "via4":    (66, 0),   "metal5":  (67, 0),   "topvia1": (125, 0),
+    "top1":    (126, 0),  "topvia2": (133, 0),  "top2":    (134, 0),
+    "m3pin":   (30, 2),   "m3text":  (30, 25),
+}
+
+VIA       = 0.19     # Via1 to Via4
+PAD_X     = 0.29     # via pad across, 0.05 endcap
+PAD_Y     = 0.39     # via pad along
+WIRE      = 0.29     # stubs, tracks, spines and drops
+PITCH     = 0.54     # tracks and spines
+UNIT_GAP  = 0.36     # between device cores in a row
+WELL_GAP  = 3.6      # between wells on different nets
+TAP_Y     = 0.44     # tap diffusion height
+DEVICE_Y  = 1.1      # device diffusion above the row base
+GATE_X    = -0.55    # gate contact beside the diffusion
+GATE_UP   = 0.40     # gate contact above the diffusion
+
+# -----------------------------------------------------------------------------
+# Netlist
+# -----------------------------------------------------------------------------
+
+def read_subckts(path):
+    text = open(path).read()
+    text = re.sub(r"\n\+", " ", text)
+    subckts, name = {}, None
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1]
+            subckts[name] = {"ports": words[2:], "lines": []}
+        elif head == ".ends":
+            name = None
+        elif name:
+            subckts[name]["lines"].append(words)
+    return subckts
+
+
+def flatten(subckts, name, nets, path, mos, caps):
+    ports = subckts[name]["ports"]
+    local = dict(zip(ports, nets))
+    for words in subckts[name]["lines"]:
+        plain = [w for w in words if "=" not in w]
+        params = dict(w.lower().split("=") for w in words if "=" in w)
+        model = plain[-1]
+        nodes = [local.get(n, path + n.lower()) for n in plain[1:-1]]
+        inst = path + plain[0].lower()
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            mos[inst] = {"kind": model[-4:], "nets": nodes, "w": params["w"],
+                         "l": params["l"], "ng": int(params.get("ng", 1))}
+        elif model == "cap_cmim":
+            caps[inst] = {"nets": nodes, "w": params["w"]}
+        elif model in subckts:
+            flatten(subckts, model, nodes, inst + ".", mos, caps)
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3}
+    return float(text[:-1]) * scale[text[-1]]
+
+
+def netlist():
+    subckts = read_subckts(KIT)
+    for cell in CELLS:
+        subckts.update(read_subckts(os.path.join(ROOT, "cells", cell + ".spice")))
+    top = subckts["torcol_cds"]["ports"]
+    mos, caps = {}, {}
+    flatten(subckts, "torcol_cds", top, "", mos, caps)
+    units = {}
+    for inst, dev in mos.items():
+        width = microns(dev["w"]) / dev["ng"]
+        for k in range(dev["ng"]):
+            name = inst if dev["ng"] == 1 else "%s:%d" % (inst, k + 1)
+            units[name] = dict(dev, w="%gu" % round(width, 3), l="%gu" % microns(dev["l"]))
+    return top, units, caps
+
+# -----------------------------------------------------------------------------
+# Placement: transistor rows, bottom to top
+# -----------------------------------------------------------------------------
+
+# Each row lists its units from left to right; a leading ~ mirrors a unit.
+# The left half carries the positive side and the right half its mirror.
+# The drivers sit at the bottom and the switches at the top, so that the
+# sink gates, the CMFB switches and C1 stay close.
+
+OTA_ROWS = [
+    "xota.xmsrcn:1 xota.xmsrcp:1 xota.xmsrcn:2 ~xota.xmsrcp:2 ~xota.xmsrcn:3 ~xota.xmsrcp:3",
+    "xota.xmcaspp:1 xota.xmcaspn:1 ~xota.xmcaspn:2 ~xota.xmcaspp:2",
+    "xota.xmcasnn:1 xota.xmcasnp:1 xota.xmcasnn:2 xota.xmcasnp:2 ~xota.xmcasnn:3 ~xota.xmcasnp:3 ~xota.xmcasnn:4 ~xota.xmcasnp:4",
+    "xota.xminp:1 xota.xminn:1 xota.xminn:2 xota.xminp:2 ~xota.xminp:3 ~xota.xminn:3 ~xota.xminn:4 ~xota.xminp:4",
+    "xota.xmsinkn xota.xmtail:1 xota.xmtail:2 xota.xmtail:3 ~xota.xmtail:4 ~xota.xmtail:5 ~xota.xmsinkp",
+]
+
+# -----------------------------------------------------------------------------
+# Placement: switches and drivers
+# -----------------------------------------------------------------------------
+
+def boost(path, mirror=""):
+    return {"n": ["%s%s.%s" % (mirror, path, d) for d in ("xminn", "xmshn", "xmshnb", "xmphn", "xmpbn")],
+            "p": ["%s%s.%s" % (mirror, path, d) for d in ("xminp", "xmshp", "xmshpb", "xmphp", "xmpbp")]}
+
+
+def switch(path, mirror=""):
+    return ["%s%s.%s" % (mirror, path, d) for d in ("xmain", "xmdummy")]
+
+
+DRIVERS = [boost("xnetwork.xbaz"), boost("xnetwork.xbhold"), boost("xnetwork.xbph1"),
+           boost("xnetwork.xbph2", "~"), boost("xnetwork.xcolumn.xbcol", "~")]
+
+DRIVER_ROWS = [
+    " ".join(sum((d["p"][1:] for d in DRIVERS), [])),
+    " ".join(["xnetwork.xcloff.xp0", "xnetwork.xclon.xp0", "xnetwork.xcolumn.xinv.xp0",
+              "xnetwork.xcolumn.xmcolp"] + [d["p"][0] for d in DRIVERS]),
+    " ".join(sum((d["n"] for d in DRIVERS), [])),
+    " ".join(["xnetwork.xcloff.xn0", "xnetwork.xclon.xn0", "xnetwork.xcolumn.xinv.xn0",
+              "xnetwork.xcolumn.xmcoln", "xnetwork.xcolumn.xmsmpl", "xnetwork.xcolumn.xmstep",
+              "xnetwork.xcolumn.xmstgnd"]),
+]
+
+SWITCH_ROWS = [
+    " ".join(switch("xnetwork.xazp") + switch("xnetwork.xholdp") + switch("xnetwork.xclampp")
+             + ["xcmfb.xmrtp", "xcmfb.xmrbp", "xcmfb.xmttp", "xcmfb.xmtbp",
+                "~xcmfb.xmtbn", "~xcmfb.xmttn", "~xcmfb.xmrbn", "~xcmfb.xmrtn"]
+             + switch("xnetwork.xclampn", "~")[::-1] + switch("xnetwork.xholdn", "~")[::-1]
+             + switch("xnetwork.xazn", "~")[::-1]),
+]
+
+# -----------------------------------------------------------------------------
+# Placement: capacitor arrays
+# -----------------------------------------------------------------------------
+
+# Rows run bottom to top; "-" is a dummy with both plates on VSS. In the
+# main array every active row has one top-plate net, joined on TopMetal2.
+
+MAIN_ARRAY = [
+    "- - - - -",
+    "- xnetwork.xcsp1 xnetwork.xcfp xnetwork.xcsp2 -",
+    "- xnetwork.xcsn1 xnetwork.xcfn xnetwork.xcsn2 -",
+    "- xnetwork.xcsn3 xnetwork.xctn xnetwork.xcsn4 -",
+    "- xnetwork.xcsp3 xnetwork.xctp xnetwork.xcsp4 -",
+    "- - - - -",
+]
+CMFB_ROW = "- xcmfb.xc2p xcmfb.xc1p xcmfb.xc1n xcmfb.xc2n -"
+HOLD_ROW = "xnetwork.xccp xnetwork.xccn"
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+layout = db.Layout()
+layout.dbu = 0.001
+LI = {key: layout.layer(*value) for key, value in LAYERS.items()}
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LI[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(cell, layer, x, y, size, size_y=None):
+    size_y = size if size_y is None else size_y
+    box(cell, layer, x - size / 2, y - size_y / 2, x + size / 2, y + size_y / 2)
+
+
+def via_stack(cell, x, y, low, high):
+    # Metal1 pads are long for their area rule. The others stay square, so
+    # that wires meeting adjacent tracks from both sides keep their space.
+    for level in range(low, high):
+        square(cell, "via%d" % level, x, y, VIA)
+    for level in range(low, high + 1):
+        if level == 1:
+            square(cell, "metal1", x, y, PAD_X, PAD_Y)
+        else:
+            square(cell, "metal%d" % level, x, y, PAD_X)
+
+
+def top_stack(cell, x, y):
+    square(cell, "top2", x, y, 2.0)
+    square(cell, "topvia2", x, y, 0.9)
+    square(cell, "top1", x, y, 2.0)
+    square(cell, "topvia1", x, y, 0.42)
+    square(cell, "metal5", x, y, 0.62)
+    square(cell, "via4", x, y, VIA)
+    square(cell, "metal4", x, y, PAD_X, PAD_Y)
+
+# -----------------------------------------------------------------------------
+# Transistor unit
+# -----------------------------------------------------------------------------
+
+UNIT_CELLS = {}
+
+
+def unit_cell(kind, w, l):
+    key = (kind, w, l)
+    if key in UNIT_CELLS:
+        return UNIT_CELLS[key]
+    pcell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": 1})
+    cell = layout.create_cell(("%s_%s_%s" % (kind, w, l)).replace(".", "p"))
+    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans()))
+    strips = sorted({(s.dbox.left, s.dbox.right) for s in pcell.shapes(LI["metal1"]).each()})
+    poly = pcell.dbbox_per_layer(LI["poly"])
+    top = pcell.dbbox_per_layer(LI["activ"]).top
+    source = (strips[0][0] + strips[0][1]) / 2
+    drain = (strips[-1][0] + strips[-1][1]) / 2
+    y_source = min(0.195, top / 2)
+    y_drain = max(top - 0.195, top / 2)
+
+    # gate contact
+    box(cell, "poly", poly.left, top, poly.right, top + 0.55)
+    box(cell, "poly", GATE_X - 0.15, top + 0.25, poly.right, top + 0.55)
+    square(cell, "cont", GATE_X, top + GATE_UP, 0.16)
+    via_stack(cell, GATE_X, top + GATE_UP, 1, 2)
+
+    # source and drain pads
+    via_stack(cell, source, y_source, 1, 2)
+    via_stack(cell, drain, y_drain, 1, 2)
+
+    core = db.DBox(GATE_X - PAD_X / 2, -0.18, pcell.dbbox_per_layer(LI["activ"]).right, top + GATE_UP + PAD_Y / 2)
+    pins = {"S": (source, y_source, -1), "D": (drain, y_drain, 1), "G": (GATE_X, top + GATE_UP, 1)}
+    UNIT_CELLS[key] = (cell, core, pins, top)
+    return UNIT_CELLS[key]
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+
+def place_row(spec, units):
+    entries = []
+    for token in spec.split():
+        mirror = token.startswith("~")
+        name = token.lstrip("~")
+        dev = units.pop(name)
+        cell, core, pins, top = unit_cell(dev["kind"], dev["w"], dev["l"])
+        entries.append({"name": name, "dev": dev, "mirror": mirror, "cell": cell, "core": core,
+                        "pins": pins, "top": top, "bulk": dev["nets"][3]})
+    cursor, segments = 0.0, []
+    for k, entry in enumerate(entries):
+        if k and entry["bulk"] != entries[k - 1]["bulk"]:
+            cursor += WELL_GAP
+        elif k:
+            cursor += UNIT_GAP
+        if not segments or segments[-1]["bulk"] != entry["bulk"]:
+            segments.append({"bulk": entry["bulk"], "left": cursor, "entries": []})
+        core = entry["core"]
+        entry["x"] = cursor + core.right if entry["mirror"] else cursor - core.left
+        cursor += core.width()
+        segments[-1]["right"] = cursor
+        segments[-1]["entries"].append(entry)
+    # centre on the mirror axis, on the 5 nm grid
+    shift = round(cursor / 2 / 0.005) * 0.005
+    for segment in segments:
+        segment["left"] -= shift
+        segment["right"] -= shift
+        for entry in segment["entries"]:
+            entry["x"] = round((entry["x"] - shift) / 0.005) * 0.005
+    return {"kind": entries[0]["dev"]["kind"], "segments": segments, "entries": entries,
+            "height": max(e["top"] for e in entries)}
+
+
+def row_pins(row):
+    pins = []
+    for entry in row["entries"]:
+        d, g, s, _ = entry["dev"]["nets"]
+        for terminal, net in (("D", d), ("G", g), ("S", s)):
+            x, y, direction = entry["pins"][terminal]
+            x = entry["x"] - x if entry["mirror"] else entry["x"] + x
+            pins.append({"net": net, "x": x, "y": DEVICE_Y + y, "dir": direction})
+    for segment in row["segments"]:
+        x = segment["left"] - 0.6 if segment["left"] + segment["right"] < 0 else segment["right"] + 0.6
+        segment["tap_x"] = x
+        pins.append({"net": segment["bulk"], "x": x, "y": TAP_Y / 2, "dir": -1})
+    return pins
+
+
+def draw_row(cell, row, base):
+    for entry in row["entries"]:
+        trans = db.DTrans(db.DTrans.M90 if entry["mirror"] else db.DTrans.R0, entry["x"], base + DEVICE_Y)
+        cell.insert(db.DCellInstArray(entry["cell"].cell_index(), trans))
+    for segment in row["segments"]:
+        left = min(segment["left"], segment["tap_x"]) - 0.45
+        right = max(segment["right"], segment["tap_x"]) + 0.45
+        box(cell, "activ", left, base, right, base + TAP_Y)
+        box(cell, "metal1", left + 0.09, base + 0.09, right - 0.09, base + TAP_Y - 0.09)
+        x = left + 0.14
+        while x + 0.16 <= right - 0.14:
+            box(cell, "cont", x, base + 0.14, x + 0.16, base + 0.30)
+            x += 0.36
+        via_stack(cell, segment["tap_x"], base + TAP_Y / 2, 1, 2)
+        if row["kind"] == "nmos":
+            box(cell, "psd", left - 0.1, base - 0.1, right + 0.1, base + TAP_Y + 0.1)
+        else:
+            box(cell, "nwell", left - 0.31, base - 0.31, right + 0.31, base + DEVICE_Y + row["height"] + 0.31)
+
+# -----------------------------------------------------------------------------
+# Capacitors
+# -----------------------------------------------------------------------------
+
+def cap_unit(cell, w, x, y):
+    pcell = layout.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % w})
+    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(x, y)))
+
+
+def dummy_short(cell, w, x, y, side):
+    # The dummy's plates meet through TopVia1 beside the MIM, so LVS drops it.
+    edge = x - 0.6 if side < 0 else x + w + 0.6
+    box(cell, "metal5", edge, y + 0.35, edge + side * 2.4, y + 2.6)
+    box(cell, "top1", x + w / 2, y + 0.35, edge + side * 2.4, y + 2.6)
+    square(cell, "topvia1", edge + side * 1.4, y + 1.5, 0.42)
+
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+def build():
+    ports, units, caps = netlist()
+    top = layout.create_cell("torcol_cds")
+    rows = [place_row(spec, units) for spec in DRIVER_ROWS + OTA_ROWS + SWITCH_ROWS]
+    if units:
+        raise SystemExit("units not placed: " + " ".join(sorted(units)))
+
+    # channel nets and track order
+    channel_count = len(rows) + 1
+    pins = [[] for _ in range(channel_count)]
+    for k, row in enumerate(rows):
+        for pin in row_pins(row):
+            pin["row"] = k
+            pins[k + (1 if pin["dir"] > 0 else 0)].append(pin)
+
+    # capacitor arrays above the top channel, placed relative to y = 0
+    caps_cell = layout.create_cell("torcol_cds_caps")
+    drops = []
+    unit, pitch = 7.0, 8.5
+    width = len(MAIN_ARRAY[0].split())
+    x_main = -width * pitch / 2 - 20.0
+    for r, spec in enumerate(MAIN_ARRAY):
+        y = r * pitch
+        names = spec.split()
+        for c, name in enumerate(names):
+            x = x_main + c * pitch
+            cap_unit(caps_cell, unit, x, y)
+            if name == "-":
+                continue
+            top_net, bottom = caps.pop(name)["nets"]
+            drops.append((bottom, x + 0.6 + 0.6 * r, y + 0.8))
+            square(caps_cell, "topvia2", x + unit / 2, y + unit / 2, 0.9)
+        actives = [c for c, name in enumerate(names) if name != "-"]
+        if actives:
+            stack_x = x_main + width * pitch + 3.0 + 1.2 * r
+            box(caps_cell, "top2", x_main + actives[0] * pitch + unit / 2, y + unit / 2 - 1.0,
+                stack_x + 1.0, y + unit / 2 + 1.0)
+            top_stack(caps_cell, stack_x, y + unit / 2)
+            drops.append((top_net, stack_x, y + unit / 2))
+
+    # dummy ring of the main array: plates joined, shorted at one corner
+    ring = [(c, r) for r, spec in enumerate(MAIN_ARRAY) for c, name in enumerate(spec.split()) if name == "-"]
+    for c, r in ring:
+        x, y = x_main + c * pitch, r * pitch
+        if (c + 1, r) in ring:
+            box(caps_cell, "metal5", x + unit + 0.6, y - 0.6, x + pitch - 0.6, y + unit + 0.6)
+            box(caps_cell, "top1", x + unit - 0.35, y + 0.35, x + pitch + 0.35, y + unit - 0.35)
+        if (c, r + 1) in ring:
+            box(caps_cell, "metal5", x - 0.6, y + unit + 0.6, x + unit + 0.6, y + pitch - 0.6)
+            box(caps_cell, "top1", x + 0.35, y + unit - 0.35, x + unit - 0.35, y + pitch + 0.35)
+    dummy_short(caps_cell, unit, x_main, 0.0, -1)
+    drops.append(("VSS", x_main + pitch + 0.6, 0.0))
+
+    # CMFB and hold capacitors beside the main array
+    x_side = x_main + width * pitch + 3.0 + 1.2 * len(MAIN_ARRAY) + 4.0
+    cmfb_w, hold_w = 5.1, 14.55
+    for k, name in enumerate(CMFB_ROW.split()):
+        x = x_side + k * 7.0
+        cap_unit(caps_cell, cmfb_w, x, 0.0)
+        if name == "-":
+            dummy_short(caps_cell, cmfb_w, x, 0.0, -1 if k == 0 else 1)
+            drops.append(("VSS", x + 0.6, 0.8))
+            continue
+        top_net, bottom = caps.pop(name)["nets"]
+        drops.append((bottom, x + 0.6, 0.8))
+        stack_y = cmfb_w + 2.8
+        square(caps_cell, "topvia2", x + cmfb_w / 2, cmfb_w / 2, 0.9)
+        box(caps_cell, "top2", x + cmfb_w / 2 - 1.0, cmfb_w / 2, x + cmfb_w / 2 + 1.0, stack_y)
+        top_stack(caps_cell, x + cmfb_w / 2, stack_y)
+        drops.append((top_net, x + cmfb_w / 2, stack_y))
+    y_hold = cmfb_w + 6.0
+    for k, name in enumerate(HOLD_ROW.split()):
+        x = x_side + 4.0 + k * (hold_w + 4.0)
+        cap_unit(caps_cell, hold_w, x, y_hold)
+        top_net, bottom = caps.pop(name)["nets"]
+        drops.append((bottom, x + 2.0 + 0.6 * k, y_hold + 0.8))
+        stack_y = y_hold + hold_w + 2.8
+        square(caps_cell, "topvia2", x + hold_w / 2, y_hold + hold_w / 2, 0.9)
+        box(caps_cell, "top2", x + hold_w / 2 - 1.0, y_hold + hold_w / 2, x + hold_w / 2 + 1.0, stack_y)
+        top_stack(caps_cell, x + hold_w / 2, stack_y)
+        drops.append((top_net, x + hold_w / 2, stack_y))
+    if caps:
+        raise SystemExit("capacitors not placed: " + " ".join(sorted(caps)))
+    for net, x, y in drops:
+        pins[-1].append({"net": net, "x": x, "y": y, "dir": -1, "cap": True})
+
+    # track order: nets from below, shared, from above
+    tracks = []
+    for k in range(channel_count):
+        below = {p["net"] for p in pins[k] if p["dir"] > 0}
+        above = {p["net"] for p in pins[k] if p["dir"] < 0}
+        order = sorted(below - above) + sorted(below & above) + sorted(above - below)
+        tracks.append(order)
+
+    # spine nets: more than one channel
+    channels_of = {}
+    for k, order in enumerate(tracks):
+        for net in order:
+            channels_of.setdefault(net, []).append(k)
+
+    # vertical positions
+    y, bases, track_y = 0.0, [], []
+    for k in range(channel_count):
+        y += 0.5
+        track_y.append({net: y + i * PITCH for i, net in enumerate(tracks[k])})
+        y += PITCH * max(len(tracks[k]) - 1, 0) + 0.9
+        if k < len(rows):
+            bases.append(y)
+            y += DEVICE_Y + rows[k]["height"] + GATE_UP + 0.5
+    caps_y = y + 1.5
+    top.insert(db.DCellInstArray(caps_cell.cell_index(), db.DTrans(0, caps_y)))
+
+    for k, row in enumerate(rows):
+        draw_row(top, row, bases[k])
+
+    # stubs on Metal2, drops on Metal4
+    metal2, metal4 = [], []
+    spans = {}
+    for k in range(channel_count):
+        for pin in sorted(pins[k], key=lambda p: p["x"]):
+            ty = track_y[k][pin["net"]]
+            xs = spans.setdefault((k, pin["net"]), [])
+            lone = all(abs(pin["x"] - x) >= VIA + 0.22 for x in xs)
+            xs.append(pin["x"])
+            if pin.get("cap"):
+                y_pin = caps_y + pin["y"]
+                metal4.append((pin["net"], pin["x"], ty, y_pin))
+                via_stack(top, pin["x"], ty, 3, 4)
+                via_stack(top, pin["x"], y_pin, 4, 5)
+            else:
+                y_pin = bases[pin["row"]] + pin["y"]
+                metal2.append((pin["net"], pin["x"], ty, y_pin))
+                if lone:
+                    via_stack(top, pin["x"], ty, 2, 3)
+
+    # spines: nearest free slot to the mean of the net's pins
+    for net, channels in sorted(channels_of.items()):
+        if len(channels) < 2:
+            continue
+        xs = [p["x"] for k in channels for p in pins[k] if p["net"] == net]
+        y0 = track_y[channels[0]][net]
+        y1 = track_y[channels[-1]][net]
+        centre = round(sum(xs) / len(xs) / PITCH) * PITCH
+        for step in range(400):
+            x = centre + PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
+            if all(abs(x - ox) >= PITCH - 1e-6 or max(a, b) < y0 - 0.6 or min(a, b) > y1 + 0.6
+                   for _, ox, a, b in metal4):
+                break
+        metal4.append((net, x, y0, y1))
+        for k in channels:
+            spans[(k, net)].append(x)
+            via_stack(top, x, track_y[k][net], 3, 4)
+
+    check(metal2, "Metal2")
+    check(metal4, "Metal4")
+    for net, x, y0, y1 in metal2:
+        box(top, "metal2", x - WIRE / 2, min(y0, y1) - 0.145, x + WIRE / 2, max(y0, y1) + 0.145)
+    bridge(top, metal2, "metal2")
+    bridge(top, metal4, "metal4")
+    for net, x, y0, y1 in metal4:
+        box(top, "metal4", x - WIRE / 2, min(y0, y1) - 0.145, x + WIRE / 2, max(y0, y1) + 0.145)
+
+    # tracks on Metal3
+    for (k, net), xs in spans.items():
+        ty = track_y[k][net]
+        box(top, "metal3", min(xs) - 0.3, ty - WIRE / 2, max(xs) + 0.3, ty + WIRE / 2)
+
+    # port labels on the lowest track of each port
+    for port in ports:
+        k = channels_of[port][0]
+        xs = spans[(k, port)]
+        x, ty = round((min(xs) + max(xs)) / 0.01) * 0.005, track_y[k][port]
+        box(top, "m3pin", x - 0.3, ty - WIRE / 2, x + 0.3, ty + WIRE / 2)
+        top.shapes(LI["m3text"]).insert(db.DText(port, db.DTrans(x, ty)))
+
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box_um = top.dbbox()
+    print("torcol_cds %.1f x %.1f um" % (box_um.width(), box_um.height()))
+
+
+def bridge(cell, wires, layer):
+    # Close wires of one net are filled between, which leaves no notch.
+    wires = sorted(wires, key=lambda w: w[1])
+    for i, (net, x, a, b) in enumerate(wires):
+        for other, ox, c, d in wires[i + 1:]:
+            if ox - x >= WIRE + 0.21:
+                break
+            low, high = max(min(a, b), min(c, d)), min(max(a, b), max(c, d))
+            if net == other and low <= high:
+                box(cell, layer, x, low - 0.145, ox, high + 0.145)
+
+
+def check(wires, layer):
+    # Stubs that overlap on one layer would short two nets: stop here.
+    wires = sorted(wires, key=lambda w: w[1])
+    for i, (net, x, a, b) in enumerate(wires):
+        for other, ox, c, d in wires[i + 1:]:
+            if ox - x >= WIRE + 0.21:
+                break
+            if net != other and min(c, d) - 0.51 < max(a, b) and min(a, b) - 0.51 < max(c, d):
+                raise SystemExit("%s short at x=%.2f: %s %.2f to %.2f, %s %.2f to %.2f" % (layer, x, net, a, b, other, c, d))
+
+
+build()
