@@ -52,7 +52,7 @@ channel: rtl
 # Sign-off
 # -----------------------------------------------------------------------------
 
-test: rtl
+test: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -66,14 +66,4 @@ XMTBNN   c2_gate_n  PH2       CMFB      VSS  sg13_lv_nmos w=2.4u  l=0.13u ng=1
 XMTBNP   c2_gate_n  PH2B      CMFB      CMFB sg13_lv_pmos w=1.3u  l=0.13u ng=1
 +        ad=0.442p as=0.442p pd=3.28u  ps=3.28u          $ matches XMTBPP
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-XWOUTP   c2_out_p  VSS       cparasitic c=4f              $ C2 bottom plate
-XWOUTN   c2_out_n  VSS       cparasitic c=4f              $ C2 bottom plate
-XWGATEP  c2_gate_p VSS       cparasitic c=2f
-XWGATEN  c2_gate_n VSS       cparasitic c=2f
-XWCMFB   CMFB      VSS       cparasitic c=3f
-
 .ends torcol_cmfb

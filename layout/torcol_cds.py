@@ -37,7 +37,7 @@ PAD_Y     = 0.39     # via pad along
 WIRE      = 0.29     # stubs, tracks, spines and drops
 PITCH     = 0.54     # tracks and spines
 UNIT_GAP  = 0.36     # between device cores in a row
-WELL_GAP  = 3.6      # between wells on different nets
+WELL_GAP  = 4.2      # between wells on different nets
 TAP_Y     = 0.44     # tap diffusion height
 DEVICE_Y  = 1.1      # device diffusion above the row base
 GATE_X    = -0.55    # gate contact beside the diffusion
@@ -111,8 +111,8 @@ def netlist():
 
 # Each row lists its units from left to right; a leading ~ mirrors a unit.
 # The left half carries the positive side and the right half its mirror.
-# The drivers sit at the bottom and the switches at the top, so that the
-# sink gates, the CMFB switches and C1 stay close.
+# The drivers sit at the bottom under the switches, so that no phase line
+# runs past the OTA, and the capacitors sit on top next to the OTA outputs.
 
 OTA_ROWS = [
     "xota.xmsrcn:1 xota.xmsrcp:1 xota.xmsrcn:2 ~xota.xmsrcp:2 ~xota.xmsrcn:3 ~xota.xmsrcp:3",
@@ -126,34 +126,49 @@ OTA_ROWS = [
 # Placement: switches and drivers
 # -----------------------------------------------------------------------------
 
-def boost(path, mirror=""):
-    return {"n": ["%s%s.%s" % (mirror, path, d) for d in ("xminn", "xmshn", "xmshnb", "xmphn", "xmpbn")],
-            "p": ["%s%s.%s" % (mirror, path, d) for d in ("xminp", "xmshp", "xmshpb", "xmphp", "xmpbp")]}
+BOOST_N = ("xminn", "xmonn", "xmpbn", "xmdown", "xmd1n", "xmd2n", "xmd3n", "xmkn")
+BOOST_P = ("xminp", "xmonp", "xmpbp", "xmupb", "xmupa", "xmd1p", "xmd2p", "xmd3p", "xmkp")
+BOOSTS  = [("xnetwork.xbaz", ""), ("xnetwork.xbph1", ""), ("xnetwork.xbph2", "~"), ("xnetwork.xbhold", "~")]
 
 
-def switch(path, mirror=""):
-    return ["%s%s.%s" % (mirror, path, d) for d in ("xmain", "xmdummy")]
+def units_of(path, mirror, devices):
+    names = ["%s%s.%s" % (mirror, path, d) for d in devices]
+    return names[::-1] if mirror else names
 
 
-DRIVERS = [boost("xnetwork.xbaz"), boost("xnetwork.xbhold"), boost("xnetwork.xbph1"),
-           boost("xnetwork.xbph2", "~"), boost("xnetwork.xcolumn.xbcol", "~")]
+def boost_row(devices, left=(), right=()):
+    return " ".join(list(left) + sum((units_of(p, m, devices) for p, m in BOOSTS), []) + list(right))
+
+
+def switch(path, devices, mirror=""):
+    return units_of(path, mirror, devices)
+
 
 DRIVER_ROWS = [
-    " ".join(sum((d["p"][1:] for d in DRIVERS), [])),
-    " ".join(["xnetwork.xcloff.xp0", "xnetwork.xclon.xp0", "xnetwork.xcolumn.xinv.xp0",
-              "xnetwork.xcolumn.xmcolp"] + [d["p"][0] for d in DRIVERS]),
-    " ".join(sum((d["n"] for d in DRIVERS), [])),
-    " ".join(["xnetwork.xcloff.xn0", "xnetwork.xclon.xn0", "xnetwork.xcolumn.xinv.xn0",
-              "xnetwork.xcolumn.xmcoln", "xnetwork.xcolumn.xmsmpl", "xnetwork.xcolumn.xmstep",
-              "xnetwork.xcolumn.xmstgnd"]),
+    boost_row(("xmkeep",)),
+    boost_row(BOOST_P, ["xnetwork.xcloff.xp0", "xnetwork.xclon.xp0"], ["~xnetwork.xcolumn.xinv.xp0"]),
+    boost_row(BOOST_N, ["xnetwork.xcloff.xn0", "xnetwork.xclon.xn0"], ["~xnetwork.xcolumn.xinv.xn0"]),
+    "xnetwork.xcolumn.xmstgnd xnetwork.xcolumn.xmstep xnetwork.xcolumn.xmsmpl xnetwork.xcolumn.xmcoln"
+    " xnetwork.xcolumn.xmcolp",
 ]
 
+SWITCH_N = ("xmainn", "xdumn")
+SWITCH_P = ("xmainp",)
+DUMMY_P  = ("xdump",)
+
 SWITCH_ROWS = [
-    " ".join(switch("xnetwork.xazp") + switch("xnetwork.xholdp") + switch("xnetwork.xclampp")
-             + ["xcmfb.xmrtp", "xcmfb.xmrbp", "xcmfb.xmttp", "xcmfb.xmtbp",
-                "~xcmfb.xmtbn", "~xcmfb.xmttn", "~xcmfb.xmrbn", "~xcmfb.xmrtn"]
-             + switch("xnetwork.xclampn", "~")[::-1] + switch("xnetwork.xholdn", "~")[::-1]
-             + switch("xnetwork.xazn", "~")[::-1]),
+    " ".join(switch("xnetwork.xazp", SWITCH_N) + switch("xnetwork.xholdp", SWITCH_N)
+             + switch("xnetwork.xclampp", ("xmain", "xmdummy"))
+             + ["xcmfb.xmrtpn", "xcmfb.xmrbpn", "xcmfb.xmttpn", "xcmfb.xmtbpn",
+                "~xcmfb.xmtbnn", "~xcmfb.xmttnn", "~xcmfb.xmrbnn", "~xcmfb.xmrtnn"]
+             + switch("xnetwork.xclampn", ("xmain", "xmdummy"), "~")
+             + switch("xnetwork.xholdn", SWITCH_N, "~") + switch("xnetwork.xazn", SWITCH_N, "~")),
+    " ".join(switch("xnetwork.xazp", DUMMY_P) + switch("xnetwork.xholdp", DUMMY_P)
+             + switch("xnetwork.xazp", SWITCH_P) + switch("xnetwork.xholdp", SWITCH_P)
+             + ["xcmfb.xmttpp", "xcmfb.xmrtpp", "xcmfb.xmrbpp", "xcmfb.xmtbpp",
+                "~xcmfb.xmtbnp", "~xcmfb.xmrbnp", "~xcmfb.xmrtnp", "~xcmfb.xmttnp"]
+             + switch("xnetwork.xholdn", SWITCH_P, "~") + switch("xnetwork.xazn", SWITCH_P, "~")
+             + switch("xnetwork.xholdn", DUMMY_P, "~") + switch("xnetwork.xazn", DUMMY_P, "~")),
 ]
 
 # -----------------------------------------------------------------------------
@@ -173,6 +188,39 @@ MAIN_ARRAY = [
 ]
 CMFB_ROW = "- xcmfb.xc2p xcmfb.xc1p xcmfb.xc1n xcmfb.xc2n -"
 HOLD_ROW = "xnetwork.xccp xnetwork.xccn"
+
+# -----------------------------------------------------------------------------
+# Routing classes
+# -----------------------------------------------------------------------------
+
+# Phase lines and driver nodes keep a clear track or a quiet net between
+# them and the signal nets, and every signal net keeps a clear track on
+# either side. The mirrored pairs take their spines first and keep three
+# slots from any other spine, four from a phase line, so that no long
+# neighbour loads one side alone.
+
+AGGRESSOR = re.compile(r"^(AZ|HOLD|PH1|PH2|CLAMP|TEST|ph[12]_o(n|ff)|xnetwork\.(az|hold|clamp)_o(n|ff)"
+                       r"|xnetwork\.xb.*|xnetwork\.xcolumn\.test_n)$")
+VICTIM    = re.compile(r"^(sum_[pn]|out_[pn]|cmfb|CMPP|CMPN|COL|xnetwork\.(held_[pn]|sample|step)"
+                       r"|xcmfb\..*|xota\..*)$")
+MIRROR    = {"out_p": "out_n", "sum_p": "sum_n", "xnetwork.held_p": "xnetwork.held_n", "CMPP": "CMPN",
+             "xcmfb.c2_out_p": "xcmfb.c2_out_n", "xcmfb.c2_gate_p": "xcmfb.c2_gate_n",
+             "xota.foldp": "xota.foldn", "xota.sinkp": "xota.sinkn"}
+SPINE_CLEAR = {frozenset((0, 2)): 3 * PITCH, frozenset((1, 2)): 2 * PITCH, frozenset((2,)): 2 * PITCH}
+
+
+def spaced(net, other):
+    if net == other:
+        return False
+    return 2 in (net_class(net), net_class(other))
+
+
+def net_class(net):
+    if AGGRESSOR.match(net):
+        return 0
+    if VICTIM.match(net):
+        return 2
+    return 1
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -270,7 +318,7 @@ def place_row(spec, units):
         elif k:
             cursor += UNIT_GAP
         if not segments or segments[-1]["bulk"] != entry["bulk"]:
-            segments.append({"bulk": entry["bulk"], "left": cursor, "entries": []})
+            segments.append({"bulk": entry["bulk"], "kind": entry["dev"]["kind"], "left": cursor, "entries": []})
         core = entry["core"]
         entry["x"] = cursor + core.right if entry["mirror"] else cursor - core.left
         cursor += core.width()
@@ -283,7 +331,7 @@ def place_row(spec, units):
         segment["right"] -= shift
         for entry in segment["entries"]:
             entry["x"] = round((entry["x"] - shift) / 0.005) * 0.005
-    return {"kind": entries[0]["dev"]["kind"], "segments": segments, "entries": entries,
+    return {"segments": segments, "entries": entries,
             "height": max(e["top"] for e in entries)}
 
 
@@ -316,7 +364,7 @@ def draw_row(cell, row, base):
             box(cell, "cont", x, base + 0.14, x + 0.16, base + 0.30)
             x += 0.36
         via_stack(cell, segment["tap_x"], base + TAP_Y / 2, 1, 2)
-        if row["kind"] == "nmos":
+        if segment["kind"] == "nmos":
             box(cell, "psd", left - 0.1, base - 0.1, right + 0.1, base + TAP_Y + 0.1)
         else:
             box(cell, "nwell", left - 0.31, base - 0.31, right + 0.31, base + DEVICE_Y + row["height"] + 0.31)
@@ -345,7 +393,7 @@ def dummy_short(cell, w, x, y, side):
 def build():
     ports, units, caps = netlist()
     top = layout.create_cell("torcol_cds")
-    rows = [place_row(spec, units) for spec in DRIVER_ROWS + OTA_ROWS + SWITCH_ROWS]
+    rows = [place_row(spec, units) for spec in DRIVER_ROWS + SWITCH_ROWS + OTA_ROWS]
     if units:
         raise SystemExit("units not placed: " + " ".join(sorted(units)))
 
@@ -423,17 +471,42 @@ def build():
         box(caps_cell, "top2", x + hold_w / 2 - 1.0, y_hold + hold_w / 2, x + hold_w / 2 + 1.0, stack_y)
         top_stack(caps_cell, x + hold_w / 2, stack_y)
         drops.append((top_net, x + hold_w / 2, stack_y))
+    for net, x, y in drops:
+        pins[-1].append({"net": net, "x": x, "y": y, "dir": -1, "cap": "top"})
+
+    # lift and bound capacitors of the drivers below the bottom channel
+    low_cell = layout.create_cell("torcol_cds_drivers_caps")
+    names = []
+    for path, mirror in BOOSTS:
+        pair = [path + ".xclift", path + ".xcbound"]
+        names += pair[::-1] if mirror else pair
+    sizes = [microns(caps[name]["w"]) for name in names]
+    span = sum(sizes) + 3.0 * (len(sizes) - 1)
+    x, low_y = -span / 2, -(max(sizes) + 5.3)
+    for name, w in zip(names, sizes):
+        x = round(x / 0.005) * 0.005
+        cap_unit(low_cell, w, x, 0.0)
+        top_net, bottom = caps.pop(name)["nets"]
+        pins[0].append({"net": bottom, "x": x + 0.6, "y": low_y + w - 0.8, "dir": 1, "cap": "low"})
+        stack_y = w + 2.8
+        square(low_cell, "topvia2", x + w / 2, w / 2, 0.9)
+        box(low_cell, "top2", x + w / 2 - 1.0, w / 2, x + w / 2 + 1.0, stack_y)
+        top_stack(low_cell, x + w / 2, stack_y)
+        pins[0].append({"net": top_net, "x": x + w / 2, "y": low_y + stack_y, "dir": 1, "cap": "low"})
+        x += w + 3.0
+    top.insert(db.DCellInstArray(low_cell.cell_index(), db.DTrans(0, low_y)))
     if caps:
         raise SystemExit("capacitors not placed: " + " ".join(sorted(caps)))
-    for net, x, y in drops:
-        pins[-1].append({"net": net, "x": x, "y": y, "dir": -1, "cap": True})
 
     # track order: nets from below, shared, from above
     tracks = []
     for k in range(channel_count):
         below = {p["net"] for p in pins[k] if p["dir"] > 0}
         above = {p["net"] for p in pins[k] if p["dir"] < 0}
-        order = sorted(below - above) + sorted(below & above) + sorted(above - below)
+        rising = lambda net: (net_class(net), net)
+        falling = lambda net: (-net_class(net), net)
+        order = (sorted(below - above, key=rising) + sorted(below & above, key=falling)
+                 + sorted(above - below, key=rising))
         tracks.append(order)
 
     # spine nets: more than one channel
@@ -446,8 +519,14 @@ def build():
     y, bases, track_y = 0.0, [], []
     for k in range(channel_count):
         y += 0.5
-        track_y.append({net: y + i * PITCH for i, net in enumerate(tracks[k])})
-        y += PITCH * max(len(tracks[k]) - 1, 0) + 0.9
+        slots, slot = {}, 0
+        for i, net in enumerate(tracks[k]):
+            if i and spaced(net, tracks[k][i - 1]):
+                slot += 1
+            slots[net] = y + slot * PITCH
+            slot += 1
+        track_y.append(slots)
+        y += PITCH * max(slot - 1, 0) + 0.9
         if k < len(rows):
             bases.append(y)
             y += DEVICE_Y + rows[k]["height"] + GATE_UP + 0.5
@@ -467,7 +546,7 @@ def build():
             lone = all(abs(pin["x"] - x) >= VIA + 0.22 for x in xs)
             xs.append(pin["x"])
             if pin.get("cap"):
-                y_pin = caps_y + pin["y"]
+                y_pin = caps_y + pin["y"] if pin["cap"] == "top" else pin["y"]
                 metal4.append((pin["net"], pin["x"], ty, y_pin))
                 via_stack(top, pin["x"], ty, 3, 4)
                 via_stack(top, pin["x"], y_pin, 4, 5)
@@ -477,23 +556,55 @@ def build():
                 if lone:
                     via_stack(top, pin["x"], ty, 2, 3)
 
-    # spines: nearest free slot to the mean of the net's pins
-    for net, channels in sorted(channels_of.items()):
-        if len(channels) < 2:
+    # spines: nearest free slot to the mean of the net's pins, mirrored pairs
+    # at mirrored slots
+    def free(net, x, y0, y1):
+        for other, ox, a, b in metal4:
+            if max(a, b) < y0 - 0.6 or min(a, b) > y1 + 0.6:
+                continue
+            clear = SPINE_CLEAR.get(frozenset((net_class(net), net_class(other))), PITCH)
+            if net in partner or other in partner:
+                clear = max(clear + PITCH, 3 * PITCH)
+            if net == other:
+                clear = PITCH
+            if abs(x - ox) < clear - 1e-6:
+                return False
+        return True
+
+    def extent(net):
+        channels = channels_of[net]
+        return track_y[channels[0]][net], track_y[channels[-1]][net]
+
+    def spine(net, x):
+        metal4.append((net, x, *extent(net)))
+        for k in channels_of[net]:
+            spans[(k, net)].append(x)
+            via_stack(top, x, track_y[k][net], 3, 4)
+
+    partner = dict(MIRROR)
+    partner.update({b: a for a, b in MIRROR.items()})
+    done = set()
+    for net, channels in sorted(channels_of.items(), key=lambda item: (item[0] not in partner, item[0])):
+        if len(channels) < 2 or net in done:
             continue
         xs = [p["x"] for k in channels for p in pins[k] if p["net"] == net]
-        y0 = track_y[channels[0]][net]
-        y1 = track_y[channels[-1]][net]
+        twin = partner.get(net)
+        if twin and len(channels_of.get(twin, [])) > 1:
+            xs += [-p["x"] for k in channels_of[twin] for p in pins[k] if p["net"] == twin]
         centre = round(sum(xs) / len(xs) / PITCH) * PITCH
         for step in range(400):
             x = centre + PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if all(abs(x - ox) >= PITCH - 1e-6 or max(a, b) < y0 - 0.6 or min(a, b) > y1 + 0.6
-                   for _, ox, a, b in metal4):
-                break
-        metal4.append((net, x, y0, y1))
-        for k in channels:
-            spans[(k, net)].append(x)
-            via_stack(top, x, track_y[k][net], 3, 4)
+            if not free(net, x, *extent(net)):
+                continue
+            if twin and len(channels_of.get(twin, [])) > 1:
+                if abs(x) < PITCH or not free(twin, -x, *extent(twin)):
+                    continue
+            break
+        spine(net, x)
+        done.add(net)
+        if twin and len(channels_of.get(twin, [])) > 1:
+            spine(twin, -x)
+            done.add(twin)
 
     check(metal2, "Metal2")
     check(metal4, "Metal4")
