@@ -111,8 +111,9 @@ def netlist():
 
 # Each row lists its units from left to right; a leading ~ mirrors a unit.
 # The left half carries the positive side and the right half its mirror.
-# The drivers sit at the bottom under the switches, so that no phase line
-# runs past the OTA, and the capacitors sit on top next to the OTA outputs.
+# The drivers sit at the bottom under the AZ and CMFB switches, so that no
+# clock phase runs past the OTA, and the capacitors sit on top next to the
+# OTA outputs. The HOLD and clamp phases pass the OTA at the outer edges.
 
 OTA_ROWS = [
     "xota.xmsrcn:1 xota.xmsrcp:1 xota.xmsrcn:2 ~xota.xmsrcp:2 ~xota.xmsrcn:3 ~xota.xmsrcp:3",
@@ -131,17 +132,13 @@ BOOST_P = ("xminp", "xmonp", "xmpbp", "xmupb", "xmupa", "xmd1p", "xmd2p", "xmd3p
 BOOSTS  = [("xnetwork.xbaz", ""), ("xnetwork.xbph1", ""), ("xnetwork.xbph2", "~"), ("xnetwork.xbhold", "~")]
 
 
-def units_of(path, mirror, devices):
+def units_of(path, devices, mirror=""):
     names = ["%s%s.%s" % (mirror, path, d) for d in devices]
     return names[::-1] if mirror else names
 
 
 def boost_row(devices, left=(), right=()):
-    return " ".join(list(left) + sum((units_of(p, m, devices) for p, m in BOOSTS), []) + list(right))
-
-
-def switch(path, devices, mirror=""):
-    return units_of(path, mirror, devices)
+    return " ".join(list(left) + sum((units_of(p, devices, m) for p, m in BOOSTS), []) + list(right))
 
 
 DRIVER_ROWS = [
@@ -156,20 +153,26 @@ SWITCH_N = ("xmainn", "xdumn")
 SWITCH_P = ("xmainp",)
 DUMMY_P  = ("xdump",)
 
+# The AZ switches sit under the CMFB switches, so that the summing nodes
+# and the CMFB phases share no channel.
 SWITCH_ROWS = [
-    " ".join(switch("xnetwork.xazp", SWITCH_N) + switch("xnetwork.xholdp", SWITCH_N)
-             + switch("xnetwork.xclampp", ("xmain", "xmdummy"))
-             + ["xcmfb.xmrtpn", "xcmfb.xmrbpn", "xcmfb.xmttpn", "xcmfb.xmtbpn",
-                "~xcmfb.xmtbnn", "~xcmfb.xmttnn", "~xcmfb.xmrbnn", "~xcmfb.xmrtnn"]
-             + switch("xnetwork.xclampn", ("xmain", "xmdummy"), "~")
-             + switch("xnetwork.xholdn", SWITCH_N, "~") + switch("xnetwork.xazn", SWITCH_N, "~")),
-    " ".join(switch("xnetwork.xazp", DUMMY_P) + switch("xnetwork.xholdp", DUMMY_P)
-             + switch("xnetwork.xazp", SWITCH_P) + switch("xnetwork.xholdp", SWITCH_P)
-             + ["xcmfb.xmttpp", "xcmfb.xmrtpp", "xcmfb.xmrbpp", "xcmfb.xmtbpp",
-                "~xcmfb.xmtbnp", "~xcmfb.xmrbnp", "~xcmfb.xmrtnp", "~xcmfb.xmttnp"]
-             + switch("xnetwork.xholdn", SWITCH_P, "~") + switch("xnetwork.xazn", SWITCH_P, "~")
-             + switch("xnetwork.xholdn", DUMMY_P, "~") + switch("xnetwork.xazn", DUMMY_P, "~")),
+    " ".join(units_of("xnetwork.xazp", DUMMY_P) + units_of("xnetwork.xazp", SWITCH_P)
+             + units_of("xnetwork.xazp", SWITCH_N) + units_of("xnetwork.xazn", SWITCH_N, "~")
+             + units_of("xnetwork.xazn", SWITCH_P, "~") + units_of("xnetwork.xazn", DUMMY_P, "~")),
+    "xcmfb.xmrtpn xcmfb.xmrbpn xcmfb.xmttpn xcmfb.xmtbpn ~xcmfb.xmtbnn ~xcmfb.xmttnn ~xcmfb.xmrbnn"
+    " ~xcmfb.xmrtnn",
+    "xcmfb.xmttpp xcmfb.xmrtpp xcmfb.xmrbpp xcmfb.xmtbpp ~xcmfb.xmtbnp ~xcmfb.xmrbnp ~xcmfb.xmrtnp"
+    " ~xcmfb.xmttnp",
 ]
+
+# The HOLD and clamp switches sit between the OTA and the capacitors, so
+# that the comparator nodes and the Cc bottom plates stay short. Their
+# phases change only while the comparator nodes are clamped or held.
+HOLD_SWITCH_ROW = " ".join(
+    units_of("xnetwork.xholdp", DUMMY_P) + units_of("xnetwork.xholdp", SWITCH_P)
+    + units_of("xnetwork.xholdp", SWITCH_N) + units_of("xnetwork.xclampp", ("xmain", "xmdummy"))
+    + units_of("xnetwork.xclampn", ("xmain", "xmdummy"), "~") + units_of("xnetwork.xholdn", SWITCH_N, "~")
+    + units_of("xnetwork.xholdn", SWITCH_P, "~") + units_of("xnetwork.xholdn", DUMMY_P, "~"))
 
 # -----------------------------------------------------------------------------
 # Placement: capacitor arrays
@@ -193,11 +196,17 @@ HOLD_ROW = "xnetwork.xccp xnetwork.xccn"
 # Routing classes
 # -----------------------------------------------------------------------------
 
-# Phase lines and driver nodes keep a clear track or a quiet net between
-# them and the signal nets, and every signal net keeps a clear track on
-# either side. The mirrored pairs take their spines first and keep three
-# slots from any other spine, four from a phase line, so that no long
-# neighbour loads one side alone.
+# In a channel the phase lines and driver nodes sit under a VSS shield
+# track where the stubs allow it, and otherwise keep three clear tracks from
+# a mirrored pair. Every signal net keeps a clear track on either side. The
+# mirrored pairs take their spines first and keep four slots from any other
+# spine and from each other, five from a phase line, so that no long
+# neighbour loads one side alone. A phase line that runs beside a signal
+# spine for more than LONG_RUN keeps LONG_CLEAR from it, since 2.7 um left
+# 2.7 fF from the clamp phase onto one summing node. A shield cut the HOLD
+# phase's 1 fF onto one comparator node to 0.08 fF. The comparator nodes keep
+# two clear tracks from every neighbour, since their tracks to the Cc top
+# plates are of unequal length.
 
 AGGRESSOR = re.compile(r"^(AZ|HOLD|PH1|PH2|CLAMP|TEST|ph[12]_o(n|ff)|xnetwork\.(az|hold|clamp)_o(n|ff)"
                        r"|xnetwork\.xb.*|xnetwork\.xcolumn\.test_n)$")
@@ -206,13 +215,47 @@ VICTIM    = re.compile(r"^(sum_[pn]|out_[pn]|cmfb|CMPP|CMPN|COL|xnetwork\.(held_
 MIRROR    = {"out_p": "out_n", "sum_p": "sum_n", "xnetwork.held_p": "xnetwork.held_n", "CMPP": "CMPN",
              "xcmfb.c2_out_p": "xcmfb.c2_out_n", "xcmfb.c2_gate_p": "xcmfb.c2_gate_n",
              "xota.foldp": "xota.foldn", "xota.sinkp": "xota.sinkn"}
+PAIRED      = set(MIRROR) | set(MIRROR.values())
+LONG_RUN    = 20.0
+LONG_CLEAR  = 20 * PITCH
 SPINE_CLEAR = {frozenset((0, 2)): 3 * PITCH, frozenset((1, 2)): 2 * PITCH, frozenset((2,)): 2 * PITCH}
 
 
 def spaced(net, other):
+    # clear slots between two adjacent tracks
     if net == other:
-        return False
-    return 2 in (net_class(net), net_class(other))
+        return 0
+    classes = {net_class(net), net_class(other)}
+    if classes == {0, 2} and {net, other} & PAIRED:
+        return 3
+    if {net, other} & {"CMPP", "CMPN"}:
+        return 2
+    return 1 if 2 in classes else 0
+
+
+def grouped(nets):
+    quiet = sorted((n for n in nets if net_class(n) < 2), key=lambda n: (net_class(n), n))
+    return quiet + track_group({n for n in nets if net_class(n) == 2})
+
+
+def crossing_free(pins, order):
+    # A stub rising from below must end under any stub that comes down from
+    # above at the same place.
+    slot = {net: i for i, net in enumerate(order)}
+    rising = [p for p in pins if p["dir"] > 0]
+    for a in (p for p in pins if p["dir"] < 0):
+        for b in rising:
+            if a["net"] != b["net"] and abs(a["x"] - b["x"]) < 0.8 and slot[b["net"]] >= slot[a["net"]] - 1:
+                return False
+    return True
+
+
+def track_group(signal):
+    # Signal nets nest their mirrored pairs around the unpaired ones, so
+    # that each half of a pair has the mirror of the other's neighbours.
+    firsts = [n for n in sorted(MIRROR) if n in signal and MIRROR[n] in signal]
+    singles = sorted(signal - set(firsts) - {MIRROR[n] for n in firsts})
+    return firsts + singles + [MIRROR[n] for n in firsts[::-1]]
 
 
 def net_class(net):
@@ -393,7 +436,7 @@ def dummy_short(cell, w, x, y, side):
 def build():
     ports, units, caps = netlist()
     top = layout.create_cell("torcol_cds")
-    rows = [place_row(spec, units) for spec in DRIVER_ROWS + SWITCH_ROWS + OTA_ROWS]
+    rows = [place_row(spec, units) for spec in DRIVER_ROWS + SWITCH_ROWS + OTA_ROWS + [HOLD_SWITCH_ROW]]
     if units:
         raise SystemExit("units not placed: " + " ".join(sorted(units)))
 
@@ -446,26 +489,30 @@ def build():
     # CMFB and hold capacitors beside the main array
     x_side = x_main + width * pitch + 3.0 + 1.2 * len(MAIN_ARRAY) + 4.0
     cmfb_w, hold_w = 5.1, 14.55
-    for k, name in enumerate(CMFB_ROW.split()):
+    cmfb_row = CMFB_ROW.split()
+    for k, name in enumerate(cmfb_row):
         x = x_side + k * 7.0
+        x_drop = x + 0.6 if 2 * k < len(cmfb_row) else x + cmfb_w - 0.6
         cap_unit(caps_cell, cmfb_w, x, 0.0)
         if name == "-":
             dummy_short(caps_cell, cmfb_w, x, 0.0, -1 if k == 0 else 1)
-            drops.append(("VSS", x + 0.6, 0.8))
+            drops.append(("VSS", x_drop, 0.8))
             continue
         top_net, bottom = caps.pop(name)["nets"]
-        drops.append((bottom, x + 0.6, 0.8))
+        drops.append((bottom, x_drop, 0.8))
         stack_y = cmfb_w + 2.8
         square(caps_cell, "topvia2", x + cmfb_w / 2, cmfb_w / 2, 0.9)
         box(caps_cell, "top2", x + cmfb_w / 2 - 1.0, cmfb_w / 2, x + cmfb_w / 2 + 1.0, stack_y)
         top_stack(caps_cell, x + cmfb_w / 2, stack_y)
         drops.append((top_net, x + cmfb_w / 2, stack_y))
+    # the hold pair is centred over the CMFB row and its drops are mirrored
     y_hold = cmfb_w + 6.0
+    x_hold = x_side + (7.0 * (len(cmfb_row) - 1) + cmfb_w) / 2 - hold_w - 2.0
     for k, name in enumerate(HOLD_ROW.split()):
-        x = x_side + 4.0 + k * (hold_w + 4.0)
+        x = x_hold + k * (hold_w + 4.0)
         cap_unit(caps_cell, hold_w, x, y_hold)
         top_net, bottom = caps.pop(name)["nets"]
-        drops.append((bottom, x + 2.0 + 0.6 * k, y_hold + 0.8))
+        drops.append((bottom, x + 2.0 if k == 0 else x + hold_w - 2.0, y_hold + 0.8))
         stack_y = y_hold + hold_w + 2.8
         square(caps_cell, "topvia2", x + hold_w / 2, y_hold + hold_w / 2, 0.9)
         box(caps_cell, "top2", x + hold_w / 2 - 1.0, y_hold + hold_w / 2, x + hold_w / 2 + 1.0, stack_y)
@@ -498,15 +545,22 @@ def build():
     if caps:
         raise SystemExit("capacitors not placed: " + " ".join(sorted(caps)))
 
-    # track order: nets from below, shared, from above
-    tracks = []
+    # track order: phase lines, a VSS shield, quiet nets, signal nets
+    tracks, shields = [], []
     for k in range(channel_count):
         below = {p["net"] for p in pins[k] if p["dir"] > 0}
         above = {p["net"] for p in pins[k] if p["dir"] < 0}
-        rising = lambda net: (net_class(net), net)
-        falling = lambda net: (-net_class(net), net)
-        order = (sorted(below - above, key=rising) + sorted(below & above, key=falling)
-                 + sorted(above - below, key=rising))
+        side = lambda net: (0 if net not in above else 2 if net not in below else 1, net)
+        nets = below | above
+        phases = sorted((n for n in nets if net_class(n) == 0), key=side)
+        quiet = sorted((n for n in nets if net_class(n) == 1 and n != "VSS"), key=side)
+        signals = sum((track_group({n for n in group if net_class(n) == 2})
+                       for group in (below - above, below & above, above - below)), [])
+        order = grouped(below - above) + grouped(below & above)[::-1] + grouped(above - below)
+        shielded = phases + ["VSS"] + quiet + signals
+        if phases and signals and crossing_free(pins[k], shielded):
+            shields.append(k)
+            order = shielded
         tracks.append(order)
 
     # spine nets: more than one channel
@@ -521,8 +575,8 @@ def build():
         y += 0.5
         slots, slot = {}, 0
         for i, net in enumerate(tracks[k]):
-            if i and spaced(net, tracks[k][i - 1]):
-                slot += 1
+            if i:
+                slot += spaced(net, tracks[k][i - 1])
             slots[net] = y + slot * PITCH
             slot += 1
         track_y.append(slots)
@@ -538,7 +592,7 @@ def build():
 
     # stubs on Metal2, drops on Metal4
     metal2, metal4 = [], []
-    spans = {}
+    spans = {(k, "VSS"): [] for k in shields}
     for k in range(channel_count):
         for pin in sorted(pins[k], key=lambda p: p["x"]):
             ty = track_y[k][pin["net"]]
@@ -564,7 +618,10 @@ def build():
                 continue
             clear = SPINE_CLEAR.get(frozenset((net_class(net), net_class(other))), PITCH)
             if net in partner or other in partner:
-                clear = max(clear + PITCH, 3 * PITCH)
+                clear = max(clear + 2 * PITCH, 4 * PITCH)
+            overlap = min(y1, max(a, b)) - max(y0, min(a, b))
+            if {net_class(net), net_class(other)} == {0, 2} and overlap > LONG_RUN:
+                clear = LONG_CLEAR
             if net == other:
                 clear = PITCH
             if abs(x - ox) < clear - 1e-6:
@@ -597,7 +654,7 @@ def build():
             if not free(net, x, *extent(net)):
                 continue
             if twin and len(channels_of.get(twin, [])) > 1:
-                if abs(x) < PITCH or not free(twin, -x, *extent(twin)):
+                if abs(x) < 2 * PITCH - 1e-6 or not free(twin, -x, *extent(twin)):
                     continue
             break
         spine(net, x)
@@ -614,6 +671,11 @@ def build():
     bridge(top, metal4, "metal4")
     for net, x, y0, y1 in metal4:
         box(top, "metal4", x - WIRE / 2, min(y0, y1) - 0.145, x + WIRE / 2, max(y0, y1) + 0.145)
+
+    # shields span their whole channel
+    for k in shields:
+        xs = [x for (channel, _), values in spans.items() if channel == k for x in values]
+        spans[(k, "VSS")] += [min(xs), max(xs)]
 
     # tracks on Metal3
     for (k, net), xs in spans.items():
