@@ -9,7 +9,7 @@ RTL      := rtl/torcol_sar.sv rtl/torcol_sar_cosim.sv
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl channel check crossings test clean
+.PHONY: all rtl layout channel check crossings test clean
 
 all: rtl
 
@@ -27,6 +27,26 @@ $(BUILD)/torcol_sequencer_cells.spice: rtl/torcol_sar.sv flow/torcol_sar_synth.y
 	mkdir -p $(BUILD)
 	yosys -q -s flow/torcol_sar_synth.ys
 	python3 flow/torcol_spice_ports.py $(BUILD)/torcol_sar_mapped.spice $@
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+CORE_CELLS := cells/torcol_cds.spice cells/torcol_ota.spice cells/torcol_cmfb.spice cells/torcol_boost.spice
+
+LVS_CELLS  := $(patsubst cells/%,build/lvs/%,$(CORE_CELLS))
+
+layout: build/gds/torcol_cds.gds $(LVS_CELLS)
+
+build/gds/torcol_cds.gds: layout/torcol_cds.py $(CORE_CELLS)
+	$(PYTHON_EXE) layout/torcol_cds.py
+
+# The core's schematics for LVS are the cells without their estimated wire
+# loads, which the channel benches still simulate.
+build/lvs/%.spice: cells/%.spice
+	mkdir -p build/lvs
+	grep -v cparasitic $< > $@
 
 # -----------------------------------------------------------------------------
 # Typical conversion
@@ -64,7 +84,7 @@ crossings: rtl
 # Sign-off
 # -----------------------------------------------------------------------------
 
-test: rtl check
+test: rtl layout check
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
