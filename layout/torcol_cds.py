@@ -159,8 +159,8 @@ SWITCH_ROWS = [
     " ".join(units_of("xnetwork.xazp", DUMMY_P) + units_of("xnetwork.xazp", SWITCH_P)
              + units_of("xnetwork.xazp", SWITCH_N) + units_of("xnetwork.xazn", SWITCH_N, "~")
              + units_of("xnetwork.xazn", SWITCH_P, "~") + units_of("xnetwork.xazn", DUMMY_P, "~")),
-    "xcmfb.xmrtpn xcmfb.xmrbpn xcmfb.xmttpn xcmfb.xmtbpn ~xcmfb.xmtbnn ~xcmfb.xmttnn ~xcmfb.xmrbnn"
-    " ~xcmfb.xmrtnn",
+    "xcmfb.xmrtpn xcmfb.xmrbpn xcmfb.xdrbp xcmfb.xmttpn xcmfb.xmtbpn xcmfb.xdtbp ~xcmfb.xdtbn"
+    " ~xcmfb.xmtbnn ~xcmfb.xmttnn ~xcmfb.xdrbn ~xcmfb.xmrbnn ~xcmfb.xmrtnn",
     "xcmfb.xmttpp xcmfb.xmrtpp xcmfb.xmrbpp xcmfb.xmtbpp ~xcmfb.xmtbnp ~xcmfb.xmrbnp ~xcmfb.xmrtnp"
     " ~xcmfb.xmttnp",
 ]
