@@ -19,8 +19,16 @@ OUTPUTS = {"az": "AZ", "clamp": "CLAMP", "hold": "HOLD", "ph1": "PH1", "ph2": "P
 
 PORTS = ["VDD", "VSS", *INPUTS.values(), *OUTPUTS.values()]
 
+# The logic runs on the switched supply, and its reset is READY, which the
+# supply cell holds low until that supply is up.
+LOGIC_NETS = {"pwr_on": "ready"}
 SUPPLIES = ("VDD", "VSS")
-BUFFER = "sg13g2_buf_2"
+LOGIC_SUPPLY = {"VDD": "logic_supply", "VSS": "VSS"}
+DRIVER = "sg13g2_inv_1"
+SUPPLY_CELL = "torcol_logic_supply"
+SUPPLY_ORDER = ["AZ", "CLAMP", "HOLD", "PIXRST", "PH1", "PH2", "LATCH", "TESTSEL",
+                "B4", "B3", "B2", "B1", "B0", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0",
+                "VALID"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -108,6 +116,8 @@ def main():
 
     def node(net):
         net = find(net)
+        if net in LOGIC_NETS:
+            return LOGIC_NETS[net]
         if net in INPUTS:
             return INPUTS[net]
         if net.lower() in ("vdd", "vss"):
@@ -128,16 +138,26 @@ def main():
             if pin in SUPPLIES:
                 if not net.startswith("_NC"):
                     fail(f"{name} has a net on its supply pin {pin}")
-                nodes.append(pin)
+                nodes.append(LOGIC_SUPPLY[pin])
             elif net.startswith("_NC"):
                 fail(f"{name} leaves its pin {pin} open")
             else:
                 nodes.append(node(net))
         body.append(f"{name:<8} {' '.join(nodes)}  {cell}")
 
-    # Output buffers
-    buffers = [f"{'XB' + port:<10} {port:<8} {node(net):<16} VDD VSS  {BUFFER}  $ same drive as the cosim part"
-               for net, port in OUTPUTS.items()]
+    # Inverted outputs into the isolation cells
+    ports_to_nets = {port: net for net, port in OUTPUTS.items()}
+    if sorted(ports_to_nets) != sorted(SUPPLY_ORDER):
+        fail("the supply cell's outputs differ from the port list")
+    drivers = [f"{'XN' + port:<10} {port.lower() + '_n':<10} {node(ports_to_nets[port]):<16} "
+               f"logic_supply VSS  {DRIVER}"
+               for port in SUPPLY_ORDER]
+    inverted = [port.lower() + "_n" for port in SUPPLY_ORDER]
+    supply = ["XSUPPLY    VDD VSS PWR_ON logic_supply ready",
+              "+          " + " ".join(inverted[:8]),
+              "+          " + " ".join(inverted[8:]),
+              "+          " + " ".join(SUPPLY_ORDER[:8]),
+              "+          " + " ".join(SUPPLY_ORDER[8:]) + "  " + SUPPLY_CELL]
 
     rule = "* " + "=" * 77
     section = "* " + "-" * 77
@@ -153,8 +173,11 @@ def main():
             section, "* Mapped logic", section, "",
             *body,
             "",
-            section, "* Output buffers", section, "",
-            *buffers,
+            section, "* Output drivers", section, "",
+            *drivers,
+            "",
+            section, "* Supply switch and isolation", section, "",
+            *supply,
             "",
             ".ends torcol_sequencer",
             ""]

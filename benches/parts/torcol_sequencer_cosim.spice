@@ -1,5 +1,5 @@
 * =============================================================================
-* torcol_sequencer_cosim.spice  Sequencer RTL in Icarus, kit output buffers
+* torcol_sequencer_cosim.spice  Sequencer RTL in Icarus, kit supply and isolation
 * =============================================================================
 
 .subckt torcol_sequencer VDD VSS CLK PWR_ON TEST COMP
@@ -12,7 +12,7 @@
 * One threshold at mid-supply, because an unknown on CLK would count as a
 * rising edge in Verilog and clock the sequencer twice.
 
-AIN      [CLK PWR_ON TEST COMP] [clk_d pwr_on_d test_d comp_d]  sequencer_in
+AIN      [CLK ready TEST COMP] [clk_d pwr_on_d test_d comp_d]  sequencer_in
 .model sequencer_in  adc_bridge in_low={vdd/2} in_high={vdd/2}
 +                    rise_delay=10p fall_delay=10p
 
@@ -41,29 +41,40 @@ AOUT     [az_n_d clamp_n_d hold_n_d ph1_d ph2_d latch_d testsel_d pixrst_n_d
 +                    t_rise=100p t_fall=100p
 
 * -----------------------------------------------------------------------------
-* Output buffers
+* Output drivers
 * -----------------------------------------------------------------------------
-* AZ, CLAMP, HOLD and PIXRST come inverted from the wrapper. The bridges sit
-* low at the operating point, so it is the reset state and no node floats.
+* Kit cells on the switched supply stand in for the mapped logic's last
+* stage, so the isolation cells see the levels that the logic would give.
+* AZ, CLAMP, HOLD and PIXRST come inverted from the wrapper.
 
-XBAZ     AZ      az_n_a    VDD VSS  sg13g2_inv_2  $ drives the boosted AZ driver
-XBCLAMP  CLAMP   clamp_n_a VDD VSS  sg13g2_inv_2  $ drives the clamp driver
-XBHOLD   HOLD    hold_n_a  VDD VSS  sg13g2_inv_2  $ drives the boosted HOLD driver
-XBPH1    PH1     ph1_a     VDD VSS  sg13g2_buf_2  $ drives the CMFB switch drivers
-XBPH2    PH2     ph2_a     VDD VSS  sg13g2_buf_2  $ drives the CMFB switch drivers
-XBLATCH  LATCH   latch_a   VDD VSS  sg13g2_buf_2  $ fast edge for the comparator clock
-XBTEST   TESTSEL testsel_a VDD VSS  sg13g2_buf_2  $ drives the TEST swap gates
-XBPIX    PIXRST  pixrst_n_a VDD VSS sg13g2_inv_2  $ drives the pixel reset gate
-XBB4     B4      b4_a      VDD VSS  sg13g2_buf_2  $ bit line into the DAC switches
-XBB3     B3      b3_a      VDD VSS  sg13g2_buf_2  $ bit line into the DAC switches
-XBB2     B2      b2_a      VDD VSS  sg13g2_buf_2  $ bit line into the DAC switches
-XBB1     B1      b1_a      VDD VSS  sg13g2_buf_2  $ bit line into the DAC switches
-XBB0     B0      b0_a      VDD VSS  sg13g2_buf_2  $ bit line into the DAC switches
-XBCODE4  CODE4   code4_a   VDD VSS  sg13g2_buf_2  $ output pin
-XBCODE3  CODE3   code3_a   VDD VSS  sg13g2_buf_2  $ output pin
-XBCODE2  CODE2   code2_a   VDD VSS  sg13g2_buf_2  $ output pin
-XBCODE1  CODE1   code1_a   VDD VSS  sg13g2_buf_2  $ output pin
-XBCODE0  CODE0   code0_a   VDD VSS  sg13g2_buf_2  $ output pin
-XBVALID  VALID   valid_a   VDD VSS  sg13g2_buf_2  $ output pin
+XNAZ       az_n       az_n_a     logic_supply VSS  sg13g2_buf_1
+XNCLAMP    clamp_n    clamp_n_a  logic_supply VSS  sg13g2_buf_1
+XNHOLD     hold_n     hold_n_a   logic_supply VSS  sg13g2_buf_1
+XNPIXRST   pixrst_n   pixrst_n_a logic_supply VSS  sg13g2_buf_1
+XNPH1      ph1_n      ph1_a      logic_supply VSS  sg13g2_inv_1
+XNPH2      ph2_n      ph2_a      logic_supply VSS  sg13g2_inv_1
+XNLATCH    latch_n    latch_a    logic_supply VSS  sg13g2_inv_1
+XNTESTSEL  testsel_n  testsel_a  logic_supply VSS  sg13g2_inv_1
+XNB4       b4_n       b4_a       logic_supply VSS  sg13g2_inv_1
+XNB3       b3_n       b3_a       logic_supply VSS  sg13g2_inv_1
+XNB2       b2_n       b2_a       logic_supply VSS  sg13g2_inv_1
+XNB1       b1_n       b1_a       logic_supply VSS  sg13g2_inv_1
+XNB0       b0_n       b0_a       logic_supply VSS  sg13g2_inv_1
+XNCODE4    code4_n    code4_a    logic_supply VSS  sg13g2_inv_1
+XNCODE3    code3_n    code3_a    logic_supply VSS  sg13g2_inv_1
+XNCODE2    code2_n    code2_a    logic_supply VSS  sg13g2_inv_1
+XNCODE1    code1_n    code1_a    logic_supply VSS  sg13g2_inv_1
+XNCODE0    code0_n    code0_a    logic_supply VSS  sg13g2_inv_1
+XNVALID    valid_n    valid_a    logic_supply VSS  sg13g2_inv_1
+
+* -----------------------------------------------------------------------------
+* Supply switch and isolation
+* -----------------------------------------------------------------------------
+
+XSUPPLY    VDD VSS PWR_ON logic_supply ready
++          az_n clamp_n hold_n pixrst_n ph1_n ph2_n latch_n testsel_n
++          b4_n b3_n b2_n b1_n b0_n code4_n code3_n code2_n code1_n code0_n valid_n
++          AZ CLAMP HOLD PIXRST PH1 PH2 LATCH TESTSEL
++          B4 B3 B2 B1 B0 CODE4 CODE3 CODE2 CODE1 CODE0 VALID  torcol_logic_supply
 
 .ends torcol_sequencer

@@ -1,0 +1,71 @@
+* =============================================================================
+* torcol_logic_supply.spice Logic supply switch, reset hold, output isolation
+* =============================================================================
+
+.subckt torcol_logic_supply VDD VSS PWR_ON VLOGIC READY
++ AZ_N CLAMP_N HOLD_N PIXRST_N PH1_N PH2_N LATCH_N TESTSEL_N
++ B4_N B3_N B2_N B1_N B0_N CODE4_N CODE3_N CODE2_N CODE1_N CODE0_N VALID_N
++ AZ CLAMP HOLD PIXRST PH1 PH2 LATCH TESTSEL
++ B4 B3 B2 B1 B0 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
+
+* -----------------------------------------------------------------------------
+* Supply switch
+* -----------------------------------------------------------------------------
+
+XIOFF    power_off PWR_ON    VDD       VSS  sg13g2_inv_2    $ header gate in 0.2 ns
+XMHEAD   VLOGIC    power_off VDD       VDD  sg13_lv_pmos w=40u   l=0.26u ng=8
++        ad=7.6p   as=8.5p   pd=43u    ps=53.4u         $ 0.26 um leaks a sixth of 0.13 um per unit drive
+XMSINK   VLOGIC    power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
++        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u         $ holds the logic at VSS in power-down
+XCLOGIC  VLOGIC    VSS       cap_cmim w=26u l=26u       $ 1 pF, carries the clock-edge current
+
+* -----------------------------------------------------------------------------
+* Reset hold
+* -----------------------------------------------------------------------------
+
+* The sense pair holds supply_low up while the logic supply is more than
+* about one PMOS threshold below VDD. The weak load then takes about 2 ns to
+* pull it down, by which time the header has brought the logic supply within
+* 5% of VDD at every corner. READY then cuts the sense path, so a supply droop
+* in operation cannot reset the logic, and only PWR_ON clears it.
+XMSENSE  sense     VLOGIC    VDD       VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
++        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u         $ off once VLOGIC nears VDD
+XMKEEP   supply_low READY    sense     VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
++        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u         $ latches READY
+XMLOAD   supply_low PWR_ON   VSS       VSS  sg13_lv_nmos w=0.15u l=4u    ng=1
++        ad=0.051p as=0.051p pd=0.98u  ps=0.98u         $ about 1 uA, trips at 0.55 VDD at slow
+XNREADY  READY     supply_low power_off VDD VSS  sg13g2_nor2_1
+XIISO    isolate   READY     VDD       VSS  sg13g2_inv_2    $ fans out to 30 inputs
+
+* -----------------------------------------------------------------------------
+* Outputs high in power-down
+* -----------------------------------------------------------------------------
+
+XOAZ     AZ        AZ_N      READY     VDD VSS  sg13g2_nand2_2  $ boosted AZ driver
+XOCLAMP  CLAMP     CLAMP_N   READY     VDD VSS  sg13g2_nand2_2  $ clamp driver
+XOHOLD   HOLD      HOLD_N    READY     VDD VSS  sg13g2_nand2_2  $ boosted HOLD driver
+XOPIX    PIXRST    PIXRST_N  READY     VDD VSS  sg13g2_nand2_2  $ pixel reset gate
+
+* -----------------------------------------------------------------------------
+* Outputs low in power-down
+* -----------------------------------------------------------------------------
+
+* Both isolation inputs of each NOR3 gate its pull-up, so two PMOS in series
+* are off in power-down and the gate leaks about a third of a buffer.
+XOPH1    PH1       PH1_N     isolate isolate VDD VSS  sg13g2_nor3_2  $ CMFB switch drivers
+XOPH2    PH2       PH2_N     isolate isolate VDD VSS  sg13g2_nor3_2  $ CMFB switch drivers
+XOLATCH  LATCH     LATCH_N   isolate isolate VDD VSS  sg13g2_nor3_2  $ comparator clock
+XOTEST   TESTSEL   TESTSEL_N isolate isolate VDD VSS  sg13g2_nor3_2  $ TEST swap gates
+XOB4     B4        B4_N      isolate isolate VDD VSS  sg13g2_nor3_2  $ DAC switches
+XOB3     B3        B3_N      isolate isolate VDD VSS  sg13g2_nor3_2  $ DAC switches
+XOB2     B2        B2_N      isolate isolate VDD VSS  sg13g2_nor3_2  $ DAC switches
+XOB1     B1        B1_N      isolate isolate VDD VSS  sg13g2_nor3_2  $ DAC switches
+XOB0     B0        B0_N      isolate isolate VDD VSS  sg13g2_nor3_2  $ DAC switches
+XOCODE4  CODE4     CODE4_N   isolate isolate VDD VSS  sg13g2_nor3_1  $ output pin
+XOCODE3  CODE3     CODE3_N   isolate isolate VDD VSS  sg13g2_nor3_1  $ output pin
+XOCODE2  CODE2     CODE2_N   isolate isolate VDD VSS  sg13g2_nor3_1  $ output pin
+XOCODE1  CODE1     CODE1_N   isolate isolate VDD VSS  sg13g2_nor3_1  $ output pin
+XOCODE0  CODE0     CODE0_N   isolate isolate VDD VSS  sg13g2_nor3_1  $ output pin
+XOVALID  VALID     VALID_N   isolate isolate VDD VSS  sg13g2_nor3_1  $ output pin
+
+.ends torcol_logic_supply
