@@ -67,7 +67,14 @@ VSTEP  vstep 0 0
 .csparam twoken     = {twakeconv}
 .csparam trunend    = {twakeconv+225n}
 
-.tran 0.1n 1.665u
+* The comparator's output latch starts from one of its stored states, since
+* the operating point leaves both outputs at mid-supply with LATCH low, where
+* they draw 21 uA at typical until the first decision.
+.ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
+
+* The clock is stopped for 690 of the 1665 ns, where the steps may grow to
+* 1 ns in place of the 0.1 ns default.
+.tran 0.1n 1.665u 0 1n
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -84,6 +91,7 @@ set num_threads=1
 save i(vdd) i(vrefsrc) i(vibias) i(valways) v(vref_source) v(col)
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 save @n.xdut.xseq.xsupply.xmhead.nsg13_lv_pmos[ide] @n.xalways.xmhead.nsg13_lv_pmos[ide]
+save v(xdut.xseq.logic_supply)
 let tstep  = 0.1n
 let period = 200n
 run
@@ -92,7 +100,7 @@ if tend < trunend - 1n
   echo "transient ended early at $&tend s"
   quit 1
 end
-linearize i(vdd) i(vrefsrc) i(vibias) i(valways) v(vref_source) v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) @n.xdut.xseq.xsupply.xmhead.nsg13_lv_pmos[ide] @n.xalways.xmhead.nsg13_lv_pmos[ide]
+linearize i(vdd) i(vrefsrc) i(vibias) i(valways) v(vref_source) v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(xdut.xseq.logic_supply) @n.xdut.xseq.xsupply.xmhead.nsg13_lv_pmos[ide] @n.xalways.xmhead.nsg13_lv_pmos[ide]
 let supply    = -i(vdd)
 let reference = -i(vrefsrc)
 let bias      = i(vibias)
@@ -106,7 +114,9 @@ let last      = floor((tconvert + period)/tstep + 0.5)
 let active_uw = mean(total[first,last])*1e6
 let supply_ua = mean(supply[first,last])*1e6
 let logic_ua  = mean(header[first,last])*1e6
+let lowest    = vecmin(v(xdut.xseq.logic_supply)[first,last])
 echo "active supply current $&supply_ua uA, of which the logic header $&logic_ua uA"
+echo "lowest logic supply $&lowest V"
 echo "active_uw = $&active_uw"
 
 * power-down branches

@@ -16,6 +16,14 @@
 * Each PWR_ON rise is placed so that the clock's first rising edge comes
 * 10 ns after the offset, and the clock stops in its low phase.
 
+* The long power-down is the operating point, and it converges as one at
+* every corner. The logic supply is held at VSS and every sequencer output by
+* an always-on cell, so no node of the sequencer floats. The comparator's
+* output latch is symmetric with LATCH low, and the operating point leaves
+* both its outputs at mid-supply, drawing 21 uA at typical. The initial
+* condition puts it in one of its two stored states.
+.ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
+
 * The hit lands near 25 mV, inside code 12, at every corner, so that small
 * drifts between conversions do not move the code across a transition.
 .param dvwake = {vdd < 1.14 ? 22.6m : (vdd > 1.26 ? 19.6m : 21m)}

@@ -13,11 +13,11 @@
 * -----------------------------------------------------------------------------
 
 XIOFF    power_off PWR_ON    VDD       VSS  sg13g2_inv_2    $ header gate in 0.2 ns
-XMHEAD   VLOGIC    power_off VDD       VDD  sg13_lv_pmos w=40u   l=0.26u ng=8
-+        ad=7.6p   as=8.5p   pd=43u    ps=53.4u         $ 0.26 um leaks a sixth of 0.13 um per unit drive
+XMHEAD   VLOGIC    power_off VDD       VDD  sg13_lv_pmos w=80u   l=0.26u ng=16
++        ad=15.2p  as=15.3p  pd=86.1u  ps=96.1u         $ 55 Ohm at slow, 0.26 um leaks a sixth of 0.13 um per unit drive
 XMSINK   VLOGIC    power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u         $ holds the logic at VSS in power-down
-XCLOGIC  VLOGIC    VSS       cap_cmim w=26u l=26u       $ 1 pF, carries the clock-edge current
+XCLOGIC  VLOGIC    VSS       cap_cmim w=37u l=37u       $ 2 pF, carries the clock-edge current
 
 * -----------------------------------------------------------------------------
 * Reset hold
