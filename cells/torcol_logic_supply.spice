@@ -12,9 +12,9 @@
 * Supply switch
 * -----------------------------------------------------------------------------
 
-XIOFF    power_off PWR_ON    VDD       VSS  sg13g2_inv_2    $ header gate in 0.2 ns
+XIOFF    power_off PWR_ON    VDD       VSS  sg13g2_inv_2    $ logic supply within 5% in 1.6 ns at slow
 XMHEAD   VLOGIC    power_off VDD       VDD  sg13_lv_pmos w=80u   l=0.26u ng=16
-+        ad=15.2p  as=15.3p  pd=86.1u  ps=96.1u         $ 55 Ohm at slow, 0.26 um leaks a sixth of 0.13 um per unit drive
++        ad=15.2p  as=15.3p  pd=86.1u  ps=96.1u         $ 55 Ohm at slow, a quarter of the leakage of 0.13 um at equal drive
 XMSINK   VLOGIC    power_off VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u         $ holds the logic at VSS in power-down
 XCLOGIC  VLOGIC    VSS       cap_cmim w=37u l=37u       $ 2 pF, carries the clock-edge current
@@ -33,7 +33,7 @@ XMSENSE  sense     VLOGIC    VDD       VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
 XMKEEP   supply_low READY    sense     VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
 +        ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u         $ latches READY
 XMLOAD   supply_low PWR_ON   VSS       VSS  sg13_lv_nmos w=0.15u l=4u    ng=1
-+        ad=0.051p as=0.051p pd=0.98u  ps=0.98u         $ about 1 uA, trips at 0.55 VDD at slow
++        ad=0.051p as=0.051p pd=0.98u  ps=0.98u         $ about 1 uA, trips near 0.55 V at slow
 XNREADY  READY     supply_low power_off VDD VSS  sg13g2_nor2_1
 XIISO    isolate   READY     VDD       VSS  sg13g2_inv_2    $ fans out to 30 inputs
 
