@@ -489,3 +489,127 @@ nodes, gated by the PMOS phase, gave 395 ns at fast but 745 ns at typical,
 where the ripple turned over to 11 mV. Quarter-width dummies give 355 ns at
 typical, 425 ns at slow and 395 ns at fast, and 395 ns at the fast and wcs
 crossing.
+
+18. Logic supply switch and isolation
+=====================================
+
+Each failure below was met in scratch ngspice runs of ``torcol_logic_supply``
+with a ramped logic supply, or in ``signoff sim`` runs of the power and wake
+benches at typical and fast, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first reset hold released the logic at a logic supply of 0.32 V
+       at slow, 0.47 V at typical and 0.66 V at fast.
+     - Its load was as strong as its sense device.
+     - Sense device of 2 um and a 0.15/4 um load, which trips near 0.55 of
+       VDD at slow and leaves about 2 ns of margin, latched by READY.
+   * - The wake and power operating points left both comparator outputs at
+       mid-supply, drawing 21 uA at typical and 68 uA at fast.
+     - The comparator's output latch is symmetric while LATCH is low, and
+       ``.nodeset`` did not move it.
+     - The two benches start the latch from a stored state with ``.ic``.
+   * - The logic supply dipped 107 mV at typical.
+     - Clock-edge current through a 40 um header into 1 pF.
+     - An 80 um header and 2 pF, which gave 68 mV.
+   * - The power bench took about 1900 s a corner.
+     - The 0.1 ns step limit held while the clock was stopped.
+     - A 1 ns limit in that bench. At typical active_uw moved from 303.05 to
+       302.43 uW and the power-down current from 0.14244 to 0.14243 uA, with
+       the same codes (this comparison also holds the ``.ic`` change).
+
+19. Drawn core
+==============
+
+``layout/torcol_cds.py`` places the kit's PCells one at a time from row
+tables and connects them over channel tracks. The failures below were shown
+by ``signoff run signoff/cds.toml --only drc,lvs``, ``signoff extract`` and
+``signoff sim`` runs of the startup and convert benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - TopMetal1 spacing in the C1 and C2 row.
+     - The 5.1 um capacitor pulls its top plate in only 30 nm from its edge.
+     - A 7.0 um pitch, with the top-plate contact 2.8 um above the unit.
+   * - Metal2 and Via2 spacing, and Metal2 pads 0.15 um apart.
+     - Two terminals of one net 0.33 um apart, and wires from two rows on
+       adjacent tracks.
+     - Filled between the terminals with one via, and square 0.29 um pads.
+   * - NW.b1 between wells of different nets.
+     - Wells 1.48 um apart.
+     - A well gap of 4.2 um.
+   * - LVS refused the schematics.
+     - Their cparasitic wire loads are ideal elements.
+     - ``make layout`` writes copies of the core's cells without them for
+       ``signoff/cds.toml``. The channel benches keep the estimated loads.
+   * - core_startup read 775 ns on the first drawing.
+     - Asymmetric coupling from adjacent tracks and spines (out_p 37 fF to
+       VSS against 10 fF on out_n, out_p to ph1_on 8.3 fF against 0.1 fF).
+     - Mirrored spines for each net pair, phase lines kept 10.8 um from
+       signal spines and shielded by VSS tracks. The drawing before the CMFB
+       dummies read 405, 435 and 445 ns. With the dummies it reads 505 ns at
+       fast, still open.
+   * - Convert at typical on the extracted core read 14 and 26 against 12
+       and 23.
+     - Long routes on the held and comparator nodes (35 and 28 fF), which
+       divide the signal on the floating Cc.
+     - HOLD and clamp switches next to Cc (21 and 18 fF). The codes now read
+       2, 12, 24 against 3, 12, 23, still open.
+
+20. Crossings
+=============
+
+``make crossings`` runs the startup, stability, switches and convert benches
+on the schematic at the corners of ``crossings/torcol_crossings.toml``, with
+``signoff sim``. The slow corner of the sign-off itself is slow process,
+1.08 V and -20 C. The table below gives the figures of the runs made on the
+final circuits (startup and convert after the CMFB dummies, stability and
+switches before them, which do not change those benches' circuits' switches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.08 V, -20 C, bcs
+     - ff, 1.32 V, 85 C, wcs
+   * - startup, settle_ns
+     - 355
+     - 385
+     - 395
+   * - stability, pm_deg and pm_cm_deg
+     - 76.6, 89.1
+     - 69.0, 94.9
+     - 78.8, 89.6
+   * - stability, pm_vcm_deg and pm_vcmc_deg
+     - 77.0, 82.9
+     - 76.0, 81.8
+     - 74.6, 81.6
+   * - switches, ron_kohm and stress_v
+     - 1.43, 1.214
+     - 7.76, 1.371
+     - 0.654, 1.469
+   * - convert, code_error
+     - 1
+     - 1
+     - 1
+
+Every row that these benches serve holds at the crossings. The startup bench
+read 745 ns at ff with wcs passives before the CMFB dummies (section 17),
+which were the fix. Convert misses the exact code by one at each crossing,
+within the one-code row. At ff and 1.08 V the bench's hit table follows the
+supply and places two hits on code transitions (12.02 and 38.02 mV). At ss
+with bcs passives the gain reads about 1.5% high (51.6 mV gives 26), and at
+ff with wcs passives about 5% low (38.7 and 55.2 mV give 18 and 26), because
+the MOS and wire capacitance on the floating Cc does not follow the cap_cmim
+corner.
