@@ -16,13 +16,13 @@
 * which rises by 1 mV per conversion from 16.5 mV, so the 32 conversions
 * cover codes 8 to 23 twice each. The codes are judged against the column's
 * measured step, and the spacing of the measured steps is a figure of its own.
-* Two lead-in conversions at the first level come first, because the column
+* Four lead-in conversions at the first level come first, because the column
 * steps of the first conversions after power-up wandered by up to 0.17 mV
 * while the bias settled.
 .param dvfirst = 16.5
 .param dvstep  = 1
 .param steps   = 32
-.param lead    = 2
+.param lead    = 4
 
 VWINDOW  window 0 pulse(0 1 {tconv0-35n} 0.5n 0.5n 4n 200n)
 BLEVEL   level  0 v = {dvfirst} + {dvstep}*max(floor((time - {tconv0} + 40n)/200n) - {lead}, 0)

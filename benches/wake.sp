@@ -81,6 +81,10 @@ IHIT photodiode 0 pwl(
 VTEST  test  0 0
 VSTEP  vstep 0 0
 
+* The deck runs at reltol 1e-4. At 1e-3, ngspice rejected a time step across
+* the PWR_ON fall after the co-simulated sequencer had seen it, and stopped
+* with a time reversal in Icarus at typical and fast.
+.option reltol=1e-4
 .tran 0.1n 8.75u 0 0.2n
 
 * -----------------------------------------------------------------------------
