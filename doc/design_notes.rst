@@ -458,6 +458,14 @@ hit calibration deck at typical showed why the step was not raised further.
 At 0.3 and 0.5 ns the column step of single hits jumped by up to 3 and 4 mV
 against its neighbours, while 0.1 and 0.2 ns agreed.
 
+The wake deck keeps reltol 1e-4. In the first clean-clone CI run at reltol
+1e-3 its runs at typical and fast stopped with ``time reversal ... in Icarus
+Shim VPI`` at 1.5208 us and 3.3208 us, just after PWR_ON falls, because
+ngspice rejected a time step that the co-simulated sequencer had already
+seen. A ``signoff sim`` of the deck at typical with a 0.1 ns step and reltol
+1e-3 stopped the same way, and one with reltol 1e-4 and a 0.2 ns step did
+not.
+
 16. Ramp hits
 =============
 
@@ -470,8 +478,10 @@ in the column step, which ``benches/parts/torcol_hits.spice`` holds. The ramp
 bench prints the spread of its measured steps against 1 mV. In its first run
 at typical the steps after the eighth conversion lay within 1% of 1 mV, but
 the first eight wandered between 0.90 and 1.17 mV while the bias settled
-after power-up (16.7%). Two lead-in conversions now precede the 32 that are
-judged.
+after power-up (16.7%). Two lead-in conversions then preceded the 32 that are
+judged, and the first clean-clone CI run still read 17.0% at slow (the first
+step 1.17 mV, the later ones within 3.6%), 5.6% at fast and 4.8% at typical.
+The lead-in is now four conversions.
 
 17. Common-mode ripple from the CMFB switches
 =============================================
@@ -573,8 +583,8 @@ by ``signoff run signoff/cds.toml --only drc,lvs``, ``signoff extract`` and
 on the schematic at the corners of ``crossings/torcol_crossings.toml``, with
 ``signoff sim``. The slow corner of the sign-off itself is slow process,
 1.08 V and -20 C. The table below gives the figures of the runs made on the
-final circuits (startup and convert after the CMFB dummies, stability and
-switches before them, which do not change those benches' circuits' switches).
+final circuits. The startup and convert runs include the CMFB dummies of
+section 17, and the stability and switches runs were made just before them.
 
 .. list-table::
    :header-rows: 1
