@@ -463,8 +463,8 @@ The wake deck keeps reltol 1e-4. In the first clean-clone CI run at reltol
 Shim VPI`` at 1.5208 us and 3.3208 us, just after PWR_ON falls, because
 ngspice rejected a time step that the co-simulated sequencer had already
 seen. A ``signoff sim`` of the deck at typical with a 0.1 ns step and reltol
-1e-3 stopped the same way, and one with reltol 1e-4 and a 0.2 ns step did
-not.
+1e-3 printed the same error in its first two minutes. The deck now sets
+reltol 1e-4 itself and keeps the 0.2 ns step.
 
 16. Ramp hits
 =============
