@@ -9,8 +9,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "calibrate_hits")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 
 import calibrate_hits
+import checks
 
 # The case pixel draws 0.01*y - 1e-4*y**2 + 1e-6*y**3 uA for a column step
 # of y mV, so the fit must return exactly these coefficients.
@@ -55,22 +57,14 @@ def check_falling_steps():
 
 
 def main():
-    checks = [
+    cases = [
         ("known answer", check_known_answer),
         ("worst error early and late", check_worst_either_side),
         ("falling steps", check_falling_steps),
         ("missing hits", lambda: assert_true(fails(lambda: calibrate_hits.read_steps(case("short.log"), COUNT)))),
         ("garbled line", lambda: assert_true(fails(lambda: calibrate_hits.read_steps(case("garbled.log"), COUNT)))),
     ]
-    failures = 0
-    for name, check in checks:
-        try:
-            check()
-            print(f"pass  {name}")
-        except AssertionError as error:
-            failures += 1
-            print(f"FAIL  {name}: {error}")
-    return 1 if failures else 0
+    return checks.run(cases)
 
 
 def assert_true(value):

@@ -10,6 +10,10 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import checks
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "measure", "terminal_stress.py")
 CASES = os.path.join(ROOT, "tests", "cases", "terminal_stress")
@@ -80,7 +84,7 @@ def check_fails(devices, raw, reason):
 
 
 def main():
-    checks = [
+    cases = [
         ("known answer", lambda: check_known_answer("devices.txt", False)),
         ("worst device listed first", lambda: check_known_answer("devices_swapped.txt", False)),
         ("binary raw", lambda: check_known_answer("devices.txt", True)),
@@ -88,15 +92,7 @@ def main():
         ("missing devices", lambda: check_fails(None, "stress.raw", "missing devices")),
         ("truncated raw", lambda: check_fails("devices.txt", "truncated.raw", "truncated raw")),
     ]
-    failures = 0
-    for name, check in checks:
-        try:
-            check()
-            print(f"pass  {name}")
-        except AssertionError as error:
-            failures += 1
-            print(f"FAIL  {name}: {error}")
-    return 1 if failures else 0
+    return checks.run(cases)
 
 
 if __name__ == "__main__":
