@@ -625,3 +625,20 @@ with bcs passives the gain reads about 1.5% high (51.6 mV gives 26), and at
 ff with wcs passives about 5% low (38.7 and 55.2 mV give 18 and 26), because
 the MOS and wire capacitance on the floating Cc does not follow the cap_cmim
 corner.
+
+21. First conversion after a wake
+=================================
+
+The second clean-clone CI run read wake_ns of 860 ns at typical and fast and
+410 ns at slow, against 260 ns with the pump design. In every run whose clock
+starts 50 ns or more after PWR_ON the first conversion reads 11 where the
+steady code is 12, at inputs of 24.4 to 24.9 mV, so the error is at least
+0.2 to 0.45 LSB. The conversions after it are right, and with the clock
+starting at once the first conversion is right at typical and fast. In the
+run with the clock 600 ns late the wrong conversion starts at 810 ns, which
+sets the figure. The startup bench needs 355 to 425 ns to settle the output
+common mode from either rail with the new CMFB switches, while the preamble
+gives eight cycles (four transfers) after the clock starts. That the common
+mode is still moving at the first conversion is the likely cause, and it is
+not yet shown. A longer preamble moves every conversion of the benches, so
+it waits for a run of all of them.
