@@ -478,10 +478,10 @@ in the column step, which ``benches/parts/torcol_hits.spice`` holds. The ramp
 bench prints the spread of its measured steps against 1 mV. In its first run
 at typical the steps after the eighth conversion lay within 1% of 1 mV, but
 the first eight wandered between 0.90 and 1.17 mV while the bias settled
-after power-up (16.7%). Two lead-in conversions then preceded the 32 that are
+after power-up (16.7%). Two settling conversions then preceded the 32 that are
 judged, and the first clean-clone CI run still read 17.0% at slow (the first
 step 1.17 mV, the later ones within 3.6%), 5.6% at fast and 4.8% at typical.
-The lead-in is now four conversions. The second clean-clone CI run read 2.1%
+Four settling conversions now precede them. The second clean-clone CI run read 2.1%
 at slow, 3.9% at typical and 5.3% at fast, where the steps scatter between
 0.947 and 1.029 mV, so the row stays open at fast.
 

@@ -94,7 +94,7 @@ machine. Cells left empty were not measured on their own.
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
 | convert | 1.61 us | 110 s | 125 s | |
-| ramp (32 conversions and the lead-in) | 7.82 us | 598 s | | |
+| ramp (32 conversions and the settling conversions) | 7.82 us | 598 s | | |
 | tester | 2.29 us | | 192 s | |
 | injection | 1.0 us | 79 s | 88 s | |
 | offset, per sample | 1.52 us of the core | 67 s | | |
