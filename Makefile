@@ -35,24 +35,16 @@ $(BUILD)/torcol_sequencer_cells.spice: rtl/torcol_sar.sv flow/torcol_sar_synth.y
 PYTHON_EXE ?= python3
 CORE_CELLS := cells/torcol_cds.spice cells/torcol_ota.spice cells/torcol_cmfb.spice cells/torcol_boost.spice
 
-LVS_CELLS  := $(patsubst cells/%,build/lvs/%,$(CORE_CELLS))
-
-layout: build/gds/torcol_cds.gds $(LVS_CELLS)
+layout: build/gds/torcol_cds.gds
 
 build/gds/torcol_cds.gds: layout/torcol_cds.py $(CORE_CELLS)
 	$(PYTHON_EXE) layout/torcol_cds.py
-
-# The core's schematics for LVS are the cells without their estimated wire
-# loads, which the channel benches still simulate.
-build/lvs/%.spice: cells/%.spice
-	mkdir -p build/lvs
-	grep -v cparasitic $< > $@
 
 # -----------------------------------------------------------------------------
 # Typical conversion
 # -----------------------------------------------------------------------------
 
-channel: rtl
+channel: rtl layout
 	$(SIGNOFF) sim signoff/torcol.toml convert --corner typical
 	@grep '^conversion ' build/signoff/torcol.sim.convert/spec/convert/typical/run.log
 

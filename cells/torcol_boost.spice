@@ -86,12 +86,4 @@ XMKP     kick      kick_bar  VDD       VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
 XCLIFT   PHI       kick      cap_cmim  w=3.2u  l=3.2u                $ 16 fF
 XCBOUND  PHI       VSS       cap_cmim  w=10.7u l=10.7u               $ 174 fF
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-XWPHI    PHI       VSS       cparasitic c=3f
-XWPHIB   PHIB      VSS       cparasitic c=3f
-XWKICK   kick      VSS       cparasitic c=1f
-
 .ends torcol_boost

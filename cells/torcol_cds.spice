@@ -66,8 +66,6 @@ XMSTEP   STEP      TEST      VSTEP     VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 XMSTGND  STEP      test_n    VSS       VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 +        ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u          $ rail class, grounds Ct in normal mode
 
-XWSAMPLE SAMPLE    VSS       cparasitic c=8f              $ four Cs bottom plates
-XWSTEP   STEP      VSS       cparasitic c=2f              $ Ct bottom plate
 .ends torcol_cds_column
 
 * -----------------------------------------------------------------------------
@@ -120,15 +118,6 @@ XCCN     CMPN      held_n    cap_cmim  w=14.55u l=14.55u        $ matches XCCP
 XCLAMPP  CMPP      VCMC      clamp_on  clamp_off VSS         torcol_cds_clamp
 XCLAMPN  CMPN      VCMC      clamp_on  clamp_off VSS         torcol_cds_clamp
 
-* wire loads
-XWSUMP   SUMP      VSS       cparasitic c=5f
-XWSUMN   SUMN      VSS       cparasitic c=5f
-XWOUTP   OUTP      VSS       cparasitic c=8f
-XWOUTN   OUTN      VSS       cparasitic c=8f
-XWHELDP  held_p    VSS       cparasitic c=6f              $ Cc bottom plate
-XWHELDN  held_n    VSS       cparasitic c=6f              $ Cc bottom plate
-XWCMPP   CMPP      VSS       cparasitic c=4f
-XWCMPN   CMPN      VSS       cparasitic c=4f
 .ends torcol_cds_network
 
 * -----------------------------------------------------------------------------

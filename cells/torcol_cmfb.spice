@@ -84,14 +84,4 @@ XDRBP    VBN        PH1B      VBN       VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1
 XDRBN    VBN        PH1B      VBN       VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1
 +        ad=0.204p as=0.204p pd=1.88u  ps=1.88u          $ quarter of XMRBNN
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-XWOUTP   c2_out_p  VSS       cparasitic c=4f              $ C2 bottom plate
-XWOUTN   c2_out_n  VSS       cparasitic c=4f              $ C2 bottom plate
-XWGATEP  c2_gate_p VSS       cparasitic c=2f
-XWGATEN  c2_gate_n VSS       cparasitic c=2f
-XWCMFB   CMFB      VSS       cparasitic c=3f
-
 .ends torcol_cmfb

@@ -44,15 +44,4 @@ XMSINKN  sinkn CMFB  VSS   VSS sg13_lv_nmos w=1u  l=1u    ng=1
 XMSINKP  sinkp CMFB  VSS   VSS sg13_lv_nmos w=1u  l=1u    ng=1
 +        ad=0.34p as=0.34p pd=2.68u  ps=2.68u              $ half bias unit, 5 uA
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-XWTAIL   tail  VSS   cparasitic c=3f
-XWFOLDN  foldn VSS   cparasitic c=3f
-XWFOLDP  foldp VSS   cparasitic c=3f
-XWOUTN   OUTN  VSS   cparasitic c=5f
-XWOUTP   OUTP  VSS   cparasitic c=5f
-XWCMFB   CMFB  VSS   cparasitic c=2f
-
 .ends torcol_ota
