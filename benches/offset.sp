@@ -9,7 +9,7 @@
 * Supplies and bias
 * -----------------------------------------------------------------------------
 
-.param vref     = 0.086
+.param vref     = 0.092
 .param t0       = 200n
 .param ramptime = 500n
 .param t1       = {t0+ramptime+200n}
