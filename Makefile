@@ -66,7 +66,7 @@ check:
 CROSSINGS := fast_low slow_bcs fast_wcs
 CROSSING_BENCHES := startup stability switches convert
 
-crossings: rtl
+crossings: rtl layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim crossings/torcol_crossings.toml $$bench --corner $$corner \
 	    --out build/crossings/$$bench.$$corner || true; \

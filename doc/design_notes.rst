@@ -642,3 +642,51 @@ gives eight cycles (four transfers) after the clock starts. That the common
 mode is still moving at the first conversion is the likely cause, and it is
 not yet shown. A longer preamble moves every conversion of the benches, so
 it waits for a run of all of them.
+
+22. Residual injection and the column
+=====================================
+
+The injection row stays open. On the schematic without wire loads it reads
+0.280 LSB at typical, and on the extracted core before the halves were
+balanced 0.336 LSB, against 0.25. Nearly all of it is the clamp step, which
+grows from -0.70 mV at zero input to -1.30 mV near full scale at the
+comparator node. The runs below are scratch copies of the deck that
+``signoff sim signoff/torcol.toml injection --corner typical --schematic``
+wrote, each with one change, at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Clamp step at 0, 31 and 59 mV (mV)
+     - Residual (LSB)
+   * - None
+     - -0.70, -1.18, -1.30
+     - 0.280
+   * - Column driven by a 50 Ohm source in place of the bench pixel
+     - -0.25 at zero input
+     - 0.05 (clamp), 0.06 (HOLD)
+   * - Dummies on the driven side of the AZ switch as well
+     - -0.61, -1.07, -1.19
+     - 0.255
+   * - Column sink current doubled
+     - -0.88, -1.34, -1.40
+     - 0.301
+   * - 2 pF more on the column
+     - -0.48, -0.94, -1.26
+     - 0.292
+
+The waveforms of the first run show the cause. When AZ opens the output
+common mode steps by about -13 mV and then moves by about +6 mV over the
+next 20 ns as the switched-capacitor CMFB settles, and it moves by 1 to
+2 mV at every CMFB edge. The summing nodes follow the outputs through Cf.
+On the negative side Cs goes to VSS, but on the positive side it goes to
+the column, which the pixel's follower holds only through about 25 ns of
+its own time constant, so the column takes part of every common-mode move.
+The two sides then see different sampling capacitance at these speeds, and
+the OTA turns the common-mode motion into a differential drift of about
+-0.15 mV per ns at its outputs, which the clamp stores as a step. With the
+column held by a stiff source the step falls to -0.25 mV. A faster or a
+heavier column does not help enough, and the driven-side dummies take only
+0.025 LSB off. The row stays in ``signoff/pending`` with its best figure
+after the three recorded attempts of sections 7 and 11 and this one.
