@@ -67,22 +67,21 @@ XMTBNP   c2_gate_n  PH2B      CMFB      CMFB sg13_lv_pmos w=1.3u  l=0.13u ng=1
 +        ad=0.442p as=0.442p pd=3.28u  ps=3.28u          $ matches XMTBPP
 
 * -----------------------------------------------------------------------------
-* Dummies on the driven gate-side nodes
+* Dummies on the CMFB node
 * -----------------------------------------------------------------------------
 
-* At VBN and the CMFB node the PMOS half has almost no channel, so it does not
-* take back the NMOS half's charge. Without these dummies that charge kicked
-* the sink gates every cycle, and the output common mode rippled by 8 mV at
-* fast, which held the startup figure at 745 ns. Half-width dummies turned
-* the ripple over to 11 mV at typical, so they are a quarter of the switch.
+* At the CMFB node the PMOS half has almost no channel, so it does not take
+* back the NMOS half's charge. Without these dummies that charge kicked the
+* sink gates every cycle, and the output common mode rippled by 8 mV at
+* fast. Half-width dummies turned the ripple over to 11 mV at typical, so
+* they are a quarter of the switch. VBN has no dummy, since the drawn
+* coupling of the PH1B line onto VBN already takes back that share. Quarter
+* dummies there as well held the extracted core's startup at 705 ns at slow,
+* against 465 ns without them.
 XDTBP    CMFB       PH2B      CMFB      VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1
 +        ad=0.204p as=0.204p pd=1.88u  ps=1.88u          $ quarter of XMTBPN
 XDTBN    CMFB       PH2B      CMFB      VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1
 +        ad=0.204p as=0.204p pd=1.88u  ps=1.88u          $ quarter of XMTBNN
-XDRBP    VBN        PH1B      VBN       VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1
-+        ad=0.204p as=0.204p pd=1.88u  ps=1.88u          $ quarter of XMRBPN
-XDRBN    VBN        PH1B      VBN       VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1
-+        ad=0.204p as=0.204p pd=1.88u  ps=1.88u          $ quarter of XMRBNN
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -37,6 +37,7 @@ PAD_Y     = 0.39     # via pad along
 WIRE      = 0.29     # stubs, tracks, spines and drops
 PITCH     = 0.54     # tracks and spines
 UNIT_GAP  = 0.36     # between device cores in a row
+AXIS_GAP  = 1.4      # at a marked mirror axis, pins 0.8 from it
 WELL_GAP  = 4.2      # between wells on different nets
 TAP_Y     = 0.44     # tap diffusion height
 DEVICE_Y  = 1.1      # device diffusion above the row base
@@ -109,7 +110,9 @@ def netlist():
 # Placement: transistor rows, bottom to top
 # -----------------------------------------------------------------------------
 
-# Each row lists its units from left to right; a leading ~ mirrors a unit.
+# Each row lists its units from left to right, and a leading ~ mirrors a
+# unit. A | widens the gap on the mirror axis, so that the two halves'
+# tracks can share a level.
 # The left half carries the positive side and the right half its mirror.
 # The drivers sit at the bottom under the AZ and CMFB switches, so that no
 # clock phase runs past the OTA, and the capacitors sit on top next to the
@@ -157,11 +160,11 @@ DUMMY_P  = ("xdump",)
 # and the CMFB phases share no channel.
 SWITCH_ROWS = [
     " ".join(units_of("xnetwork.xazp", DUMMY_P) + units_of("xnetwork.xazp", SWITCH_P)
-             + units_of("xnetwork.xazp", SWITCH_N) + units_of("xnetwork.xazn", SWITCH_N, "~")
+             + units_of("xnetwork.xazp", SWITCH_N) + ["|"] + units_of("xnetwork.xazn", SWITCH_N, "~")
              + units_of("xnetwork.xazn", SWITCH_P, "~") + units_of("xnetwork.xazn", DUMMY_P, "~")),
-    "xcmfb.xmrtpn xcmfb.xmrbpn xcmfb.xdrbp xcmfb.xmttpn xcmfb.xmtbpn xcmfb.xdtbp ~xcmfb.xdtbn"
-    " ~xcmfb.xmtbnn ~xcmfb.xmttnn ~xcmfb.xdrbn ~xcmfb.xmrbnn ~xcmfb.xmrtnn",
-    "xcmfb.xmttpp xcmfb.xmrtpp xcmfb.xmrbpp xcmfb.xmtbpp ~xcmfb.xmtbnp ~xcmfb.xmrbnp ~xcmfb.xmrtnp"
+    "xcmfb.xmrbpn ~xcmfb.xmtbpn xcmfb.xdtbp ~xcmfb.xmttpn xcmfb.xmrtpn | ~xcmfb.xmrtnn"
+    " xcmfb.xmttnn ~xcmfb.xdtbn xcmfb.xmtbnn ~xcmfb.xmrbnn",
+    "xcmfb.xmttpp xcmfb.xmrtpp xcmfb.xmrbpp xcmfb.xmtbpp | ~xcmfb.xmtbnp ~xcmfb.xmrbnp ~xcmfb.xmrtnp"
     " ~xcmfb.xmttnp",
 ]
 
@@ -171,26 +174,33 @@ SWITCH_ROWS = [
 HOLD_SWITCH_ROW = " ".join(
     units_of("xnetwork.xholdp", DUMMY_P) + units_of("xnetwork.xholdp", SWITCH_P)
     + units_of("xnetwork.xholdp", SWITCH_N) + units_of("xnetwork.xclampp", ("xmain", "xmdummy"))
-    + units_of("xnetwork.xclampn", ("xmain", "xmdummy"), "~") + units_of("xnetwork.xholdn", SWITCH_N, "~")
+    + ["|"] + units_of("xnetwork.xclampn", ("xmain", "xmdummy"), "~") + units_of("xnetwork.xholdn", SWITCH_N, "~")
     + units_of("xnetwork.xholdn", SWITCH_P, "~") + units_of("xnetwork.xholdn", DUMMY_P, "~"))
 
 # -----------------------------------------------------------------------------
 # Placement: capacitor arrays
 # -----------------------------------------------------------------------------
 
-# Rows run bottom to top; "-" is a dummy with both plates on VSS. In the
-# main array every active row has one top-plate net, joined on TopMetal2.
+# Rows run bottom to top over the left half, outer column first, and "-" is
+# a dummy with both plates on VSS. The right half mirrors the left with the
+# negative side's units, and the CMFB and hold capacitors sit beside each
+# half in mirrored places, so that every unit has its twin's surroundings.
 
-MAIN_ARRAY = [
-    "- - - - -",
-    "- xnetwork.xcsp1 xnetwork.xcfp xnetwork.xcsp2 -",
-    "- xnetwork.xcsn1 xnetwork.xcfn xnetwork.xcsn2 -",
-    "- xnetwork.xcsn3 xnetwork.xctn xnetwork.xcsn4 -",
-    "- xnetwork.xcsp3 xnetwork.xctp xnetwork.xcsp4 -",
-    "- - - - -",
+MAIN_HALF = [
+    "- - - -",
+    "- xnetwork.xcsp1 xnetwork.xcfp xnetwork.xcsp2",
+    "- xnetwork.xcsp3 xnetwork.xctp xnetwork.xcsp4",
+    "- - - -",
 ]
-CMFB_ROW = "- xcmfb.xc2p xcmfb.xc1p xcmfb.xc1n xcmfb.xc2n -"
-HOLD_ROW = "xnetwork.xccp xnetwork.xccn"
+MAIN_PITCH = 10.0
+CMFB_CAPS  = ("xcmfb.xc1p", "xcmfb.xc2p")
+GUARDED    = ("xnetwork.xcfp",)
+HOLD_CAP   = "xnetwork.xccp"
+
+
+def twin_of(name):
+    return re.sub(r"p(\d?)$", r"n\1", name)
+
 
 # -----------------------------------------------------------------------------
 # Routing classes
@@ -199,14 +209,16 @@ HOLD_ROW = "xnetwork.xccp xnetwork.xccn"
 # In a channel the phase lines and driver nodes sit under a VSS shield
 # track where the stubs allow it, and otherwise keep three clear tracks from
 # a mirrored pair. Every signal net keeps a clear track on either side. The
-# mirrored pairs take their spines first and keep four slots from any other
-# spine and from each other, five from a phase line, so that no long
-# neighbour loads one side alone. A phase line that runs beside a signal
-# spine for more than LONG_RUN keeps LONG_CLEAR from it, since 2.7 um left
-# 2.7 fF from the clamp phase onto one summing node. A shield cut the HOLD
-# phase's 1 fF onto one comparator node to 0.08 fF. The comparator nodes keep
-# two clear tracks from every neighbour, since their tracks to the Cc top
-# plates are of unequal length.
+# mirrored pairs take their spines first, eight slots or more from the axis,
+# and keep four slots from any other spine and from each other, five from a
+# phase line, so that no long neighbour loads one side alone. A net that
+# serves both halves takes the axis with the same clearance, or two mirrored
+# spines. A phase line that runs beside a signal spine for more than
+# LONG_RUN keeps LONG_CLEAR from it, since 2.7 um left 2.7 fF from the clamp
+# phase onto one summing node. A shield cut the HOLD phase's 1 fF onto one
+# comparator node to 0.08 fF. The comparator nodes keep two clear tracks
+# from every neighbour, which keeps their total low, since they divide the
+# signal on the floating Cc.
 
 AGGRESSOR = re.compile(r"^(AZ|HOLD|PH1|PH2|CLAMP|TEST|ph[12]_o(n|ff)|xnetwork\.(az|hold|clamp)_o(n|ff)"
                        r"|xnetwork\.xb.*|xnetwork\.xcolumn\.test_n)$")
@@ -240,12 +252,13 @@ def grouped(nets):
 
 def crossing_free(pins, order):
     # A stub rising from below must end under any stub that comes down from
-    # above at the same place.
+    # above at the same place. Capacitor drops run on Metal4 and pass the
+    # Metal2 stubs freely.
     slot = {net: i for i, net in enumerate(order)}
-    rising = [p for p in pins if p["dir"] > 0]
-    for a in (p for p in pins if p["dir"] < 0):
+    rising = [p for p in pins if p["dir"] > 0 and not p.get("cap")]
+    for a in (p for p in pins if p["dir"] < 0 and not p.get("cap")):
         for b in rising:
-            if a["net"] != b["net"] and abs(a["x"] - b["x"]) < 0.8 and slot[b["net"]] >= slot[a["net"]] - 1:
+            if a["net"] != b["net"] and abs(a["x"] - b["x"]) < 0.8 and slot[b["net"]] >= slot[a["net"]]:
                 return False
     return True
 
@@ -348,6 +361,9 @@ def unit_cell(kind, w, l):
 def place_row(spec, units):
     entries = []
     for token in spec.split():
+        if token == "|":
+            entries[-1]["axis"] = True
+            continue
         mirror = token.startswith("~")
         name = token.lstrip("~")
         dev = units.pop(name)
@@ -359,7 +375,7 @@ def place_row(spec, units):
         if k and entry["bulk"] != entries[k - 1]["bulk"]:
             cursor += WELL_GAP
         elif k:
-            cursor += UNIT_GAP
+            cursor += AXIS_GAP if entries[k - 1].get("axis") else UNIT_GAP
         if not segments or segments[-1]["bulk"] != entry["bulk"]:
             segments.append({"bulk": entry["bulk"], "kind": entry["dev"]["kind"], "left": cursor, "entries": []})
         core = entry["core"]
@@ -451,73 +467,112 @@ def build():
     # capacitor arrays above the top channel, placed relative to y = 0
     caps_cell = layout.create_cell("torcol_cds_caps")
     drops = []
-    unit, pitch = 7.0, 8.5
-    width = len(MAIN_ARRAY[0].split())
-    x_main = -width * pitch / 2 - 20.0
-    for r, spec in enumerate(MAIN_ARRAY):
-        y = r * pitch
-        names = spec.split()
-        for c, name in enumerate(names):
-            x = x_main + c * pitch
-            cap_unit(caps_cell, unit, x, y)
-            if name == "-":
-                continue
-            top_net, bottom = caps.pop(name)["nets"]
-            drops.append((bottom, x + 0.6 + 0.6 * r, y + 0.8))
-            square(caps_cell, "topvia2", x + unit / 2, y + unit / 2, 0.9)
-        actives = [c for c, name in enumerate(names) if name != "-"]
-        if actives:
-            stack_x = x_main + width * pitch + 3.0 + 1.2 * r
-            box(caps_cell, "top2", x_main + actives[0] * pitch + unit / 2, y + unit / 2 - 1.0,
-                stack_x + 1.0, y + unit / 2 + 1.0)
-            top_stack(caps_cell, stack_x, y + unit / 2)
-            drops.append((top_net, stack_x, y + unit / 2))
+    unit, pitch = 7.0, MAIN_PITCH
+    gap = pitch - unit
+    columns = len(MAIN_HALF[0].split())
+    x_outer = -columns * pitch + gap / 2
+    x_stack = x_outer - 3.2
 
-    # dummy ring of the main array: plates joined, shorted at one corner
-    ring = [(c, r) for r, spec in enumerate(MAIN_ARRAY) for c, name in enumerate(spec.split()) if name == "-"]
-    for c, r in ring:
-        x, y = x_main + c * pitch, r * pitch
-        if (c + 1, r) in ring:
-            box(caps_cell, "metal5", x + unit + 0.6, y - 0.6, x + pitch - 0.6, y + unit + 0.6)
-            box(caps_cell, "top1", x + unit - 0.35, y + 0.35, x + pitch + 0.35, y + unit - 0.35)
-        if (c, r + 1) in ring:
-            box(caps_cell, "metal5", x - 0.6, y + unit + 0.6, x + unit + 0.6, y + pitch - 0.6)
-            box(caps_cell, "top1", x + 0.35, y + unit - 0.35, x + unit - 0.35, y + pitch + 0.35)
-    dummy_short(caps_cell, unit, x_main, 0.0, -1)
-    drops.append(("VSS", x_main + pitch + 0.6, 0.0))
+    for mirror in (False, True):
+        flip = (lambda x0, w: -x0 - w) if mirror else (lambda x0, w: x0)
+        pick = twin_of if mirror else (lambda name: name)
 
-    # CMFB and hold capacitors beside the main array
-    x_side = x_main + width * pitch + 3.0 + 1.2 * len(MAIN_ARRAY) + 4.0
-    cmfb_w, hold_w = 5.1, 14.55
-    cmfb_row = CMFB_ROW.split()
-    for k, name in enumerate(cmfb_row):
-        x = x_side + k * 7.0
-        x_drop = x + 0.6 if 2 * k < len(cmfb_row) else x + cmfb_w - 0.6
-        cap_unit(caps_cell, cmfb_w, x, 0.0)
-        if name == "-":
-            dummy_short(caps_cell, cmfb_w, x, 0.0, -1 if k == 0 else 1)
-            drops.append(("VSS", x_drop, 0.8))
-            continue
-        top_net, bottom = caps.pop(name)["nets"]
-        drops.append((bottom, x_drop, 0.8))
-        stack_y = cmfb_w + 2.8
-        square(caps_cell, "topvia2", x + cmfb_w / 2, cmfb_w / 2, 0.9)
-        box(caps_cell, "top2", x + cmfb_w / 2 - 1.0, cmfb_w / 2, x + cmfb_w / 2 + 1.0, stack_y)
-        top_stack(caps_cell, x + cmfb_w / 2, stack_y)
-        drops.append((top_net, x + cmfb_w / 2, stack_y))
-    # the hold pair is centred over the CMFB row and its drops are mirrored
-    y_hold = cmfb_w + 6.0
-    x_hold = x_side + (7.0 * (len(cmfb_row) - 1) + cmfb_w) / 2 - hold_w - 2.0
-    for k, name in enumerate(HOLD_ROW.split()):
-        x = x_hold + k * (hold_w + 4.0)
-        cap_unit(caps_cell, hold_w, x, y_hold)
-        top_net, bottom = caps.pop(name)["nets"]
-        drops.append((bottom, x + 2.0 if k == 0 else x + hold_w - 2.0, y_hold + 0.8))
-        stack_y = y_hold + hold_w + 2.8
-        square(caps_cell, "topvia2", x + hold_w / 2, y_hold + hold_w / 2, 0.9)
-        box(caps_cell, "top2", x + hold_w / 2 - 1.0, y_hold + hold_w / 2, x + hold_w / 2 + 1.0, stack_y)
-        top_stack(caps_cell, x + hold_w / 2, stack_y)
-        drops.append((top_net, x + hold_w / 2, stack_y))
+        # main array half
+        guarded = {c for spec in MAIN_HALF for c, name in enumerate(spec.split()) if name in GUARDED}
+        for r, spec in enumerate(MAIN_HALF):
+            y = r * pitch
+            actives = []
+            for c, name in enumerate(spec.split()):
+                x = x_outer + c * pitch
+                cap_unit(caps_cell, unit, flip(x, unit), y)
+                if name == "-":
+                    continue
+                top_net, bottom = caps.pop(pick(name))["nets"]
+                square(caps_cell, "topvia2", flip(x, unit) + unit / 2, y + unit / 2, 0.9)
+                actives.append(x)
+                if r == 1:
+                    drop_x = x + 0.6
+                else:
+                    # upper row: a Metal5 tab takes the drop into the gap
+                    # on the outer side, clear of the plates below, and
+                    # away from a guarded plate
+                    drop_x = x - gap / 2
+                    if c in guarded:
+                        drop_x -= 0.45
+                    elif c - 1 in guarded:
+                        drop_x += 0.45
+                    box(caps_cell, "metal5", flip(drop_x - 0.15, 0), y + 0.5, flip(x, 0), y + 1.1)
+                drops.append((bottom, flip(drop_x, 0), y + 0.8))
+                if name in GUARDED:
+                    # VSS on Metal5 in the gaps beside and above, tied to the
+                    # dummy row below, and on Metal4 between the plate and
+                    # the drops in those gaps, so that the feedback plate
+                    # sees VSS on every side and not the sampling plates
+                    guard_y = y + unit + gap / 2
+                    for edge, side in ((x - gap / 2, 1), (x + unit + gap / 2, -1)):
+                        box(caps_cell, "metal5", flip(edge - 0.4, 0), y - pitch + unit,
+                            flip(edge + 0.4, 0), guard_y + 0.15)
+                        shield = edge + side * 0.2
+                        box(caps_cell, "metal4", flip(shield - WIRE / 2, 0), y - 0.6,
+                            flip(shield + WIRE / 2, 0), y + unit + 0.6)
+                        square(caps_cell, "via4", flip(shield, 0), y + unit / 2, VIA)
+                    box(caps_cell, "metal5", flip(x - gap / 2, 0), guard_y - 0.15,
+                        flip(x + unit + gap / 2, 0), guard_y + 0.15)
+            if actives:
+                box(caps_cell, "top2", flip(x_stack - 1.0, 0), y + unit / 2 - 1.0,
+                    flip(actives[-1] + unit / 2, 0), y + unit / 2 + 1.0)
+        rows_active = [r for r, spec in enumerate(MAIN_HALF) if spec.replace("-", "").strip()]
+        box(caps_cell, "top2", flip(x_stack - 1.0, 0), rows_active[0] * pitch + unit / 2,
+            flip(x_stack + 1.0, 0), rows_active[-1] * pitch + unit / 2)
+        top_stack(caps_cell, flip(x_stack, 0), rows_active[0] * pitch + unit / 2)
+        drops.append((top_net, flip(x_stack, 0), rows_active[0] * pitch + unit / 2))
+
+        # dummy ring: plates joined, shorted at the outer bottom corner
+        ring = [(c, r) for r, spec in enumerate(MAIN_HALF) for c, name in enumerate(spec.split()) if name == "-"]
+        for c, r in ring:
+            x, y = x_outer + c * pitch, r * pitch
+            if (c + 1, r) in ring or c + 1 == columns:
+                # the inner dummies meet their twins on the axis
+                right = x + pitch - 0.6 if c + 1 < columns else 0.0
+                box(caps_cell, "metal5", flip(x + unit + 0.6, 0), y - 0.6, flip(right, 0), y + unit + 0.6)
+                right = x + pitch + 0.35 if c + 1 < columns else 0.0
+                box(caps_cell, "top1", flip(x + unit - 0.35, 0), y + 0.35, flip(right, 0), y + unit - 0.35)
+            if (c, r + 1) in ring:
+                box(caps_cell, "metal5", flip(x - 0.6, 0), y + unit + 0.6, flip(x + unit + 0.6, 0), y + pitch - 0.6)
+                box(caps_cell, "top1", flip(x + 0.35, 0), y + unit - 0.35, flip(x + unit - 0.35, 0), y + pitch + 0.35)
+        dummy_short(caps_cell, unit, flip(x_outer, unit), 0.0, 1 if mirror else -1)
+        drops.append(("VSS", flip(x_outer + pitch + unit - 0.6, 0), 0.0))
+
+        # CMFB pair beside the array, with its top stacks below
+        cmfb_w, cmfb_y = 5.1, 3.8
+        x_cap = x_stack - 3.0 - cmfb_w
+        for name in CMFB_CAPS:
+            top_net, bottom = caps.pop(pick(name))["nets"]
+            x = flip(x_cap, cmfb_w)
+            cap_unit(caps_cell, cmfb_w, x, cmfb_y)
+            centre = x + cmfb_w / 2
+            square(caps_cell, "topvia2", centre, cmfb_y + cmfb_w / 2, 0.9)
+            box(caps_cell, "top2", centre - 1.0, 1.0, centre + 1.0, cmfb_y + cmfb_w / 2)
+            top_stack(caps_cell, centre, 1.0)
+            drops.append((top_net, centre, 1.0))
+            drops.append((bottom, flip(x_cap + 0.6, 0), cmfb_y + 0.8))
+            x_cap -= cmfb_w + 3.0
+
+        # hold capacitor above the CMFB pair, its drops on the outer side
+        hold_w = 14.55
+        hold_y = cmfb_y + cmfb_w + 3.2
+        x_hold = x_stack - 3.0 - hold_w
+        top_net, bottom = caps.pop(pick(HOLD_CAP))["nets"]
+        cap_unit(caps_cell, hold_w, flip(x_hold, hold_w), hold_y)
+        held_x, plate_x = x_hold - 1.6, x_hold - 3.4
+        box(caps_cell, "metal5", flip(held_x - 0.3, 0), hold_y + 0.5, flip(x_hold, 0), hold_y + 1.1)
+        drops.append((bottom, flip(held_x, 0), hold_y + 0.8))
+        centre_y = hold_y + hold_w / 2
+        square(caps_cell, "topvia2", flip(x_hold + hold_w / 2, 0), centre_y, 0.9)
+        box(caps_cell, "top2", flip(plate_x - 1.0, 0), centre_y - 1.0, flip(x_hold + hold_w / 2, 0), centre_y + 1.0)
+        top_stack(caps_cell, flip(plate_x, 0), centre_y)
+        drops.append((top_net, flip(plate_x, 0), centre_y))
+
     for net, x, y in drops:
         pins[-1].append({"net": net, "x": x, "y": y, "dir": -1, "cap": "top"})
 
@@ -558,6 +613,10 @@ def build():
                        for group in (below - above, below & above, above - below)), [])
         order = grouped(below - above) + grouped(below & above)[::-1] + grouped(above - below)
         shielded = phases + ["VSS"] + quiet + signals
+        if phases and signals and not crossing_free(pins[k], shielded):
+            # quiet nets that only come down from above then go on top
+            shielded = (phases + ["VSS"] + [n for n in quiet if n not in above - below] + signals
+                        + [n for n in quiet if n in above - below])
         if phases and signals and crossing_free(pins[k], shielded):
             shields.append(k)
             order = shielded
@@ -569,15 +628,38 @@ def build():
         for net in order:
             channels_of.setdefault(net, []).append(k)
 
+    # A mirrored pair whose halves keep to their own sides of the axis
+    # shares one track level, so that each half meets the mirror of the
+    # other's crossings. Its spines then stay on their sides as well.
+    partner = dict(MIRROR)
+    partner.update({b: a for a, b in MIRROR.items()})
+    sided, levels = {}, []
+    for k in range(channel_count):
+        level_of, channel_levels = {}, []
+        for net in tracks[k]:
+            other = partner.get(net)
+            if other in level_of:
+                side = [-1 if p["x"] < -0.4 else 1 if p["x"] > 0.4 else 0 for p in pins[k] if p["net"] == net]
+                other_side = [-1 if p["x"] < -0.4 else 1 if p["x"] > 0.4 else 0 for p in pins[k] if p["net"] == other]
+                if (len(set(side)) == 1 and set(other_side) == {-side[0]} and side[0]
+                        and sided.get(net, side[0]) == side[0] and sided.get(other, -side[0]) == -side[0]):
+                    sided[net], sided[other] = side[0], -side[0]
+                    channel_levels[level_of[other]].append(net)
+                    continue
+            level_of[net] = len(channel_levels)
+            channel_levels.append([net])
+        levels.append(channel_levels)
+
     # vertical positions
     y, bases, track_y = 0.0, [], []
     for k in range(channel_count):
         y += 0.5
         slots, slot = {}, 0
-        for i, net in enumerate(tracks[k]):
+        for i, level in enumerate(levels[k]):
             if i:
-                slot += spaced(net, tracks[k][i - 1])
-            slots[net] = y + slot * PITCH
+                slot += max(spaced(net, other) for net in level for other in levels[k][i - 1])
+            for net in level:
+                slots[net] = y + slot * PITCH
             slot += 1
         track_y.append(slots)
         y += PITCH * max(slot - 1, 0) + 0.9
@@ -617,7 +699,7 @@ def build():
             if max(a, b) < y0 - 0.6 or min(a, b) > y1 + 0.6:
                 continue
             clear = SPINE_CLEAR.get(frozenset((net_class(net), net_class(other))), PITCH)
-            if net in partner or other in partner:
+            if net in wide or other in wide:
                 clear = max(clear + 2 * PITCH, 4 * PITCH)
             overlap = min(y1, max(a, b)) - max(y0, min(a, b))
             if {net_class(net), net_class(other)} == {0, 2} and overlap > LONG_RUN:
@@ -638,10 +720,9 @@ def build():
             spans[(k, net)].append(x)
             via_stack(top, x, track_y[k][net], 3, 4)
 
-    partner = dict(MIRROR)
-    partner.update({b: a for a, b in MIRROR.items()})
-    done = set()
-    for net, channels in sorted(channels_of.items(), key=lambda item: (item[0] not in partner, item[0])):
+    done, wide = set(), set(partner)
+    spine_first = lambda item: (item[0] not in partner, net_class(item[0]) != 2, item[0])
+    for net, channels in sorted(channels_of.items(), key=spine_first):
         if len(channels) < 2 or net in done:
             continue
         xs = [p["x"] for k in channels for p in pins[k] if p["net"] == net]
@@ -649,16 +730,32 @@ def build():
         if twin and len(channels_of.get(twin, [])) > 1:
             xs += [-p["x"] for k in channels_of[twin] for p in pins[k] if p["net"] == twin]
         centre = round(sum(xs) / len(xs) / PITCH) * PITCH
+        both = not twin and (net_class(net) == 0 and min(xs) < 0 < max(xs)
+                             or all(min(p["x"] for p in pins[k] if p["net"] == net) < 0
+                                    < max(p["x"] for p in pins[k] if p["net"] == net) for k in channels))
+        if both:
+            # A net that serves both halves in each of its channels, and
+            # any phase line that serves both, runs up the axis or else in
+            # two mirrored spines.
+            centre = 0.0
         for step in range(400):
             x = centre + PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
             if not free(net, x, *extent(net)):
                 continue
+            if net in sided and sided[net] * x <= 0:
+                continue
+            if both and x:
+                if x < 0 or not free(net, -x, *extent(net)):
+                    continue
+                spine(net, -x)
             if twin and len(channels_of.get(twin, [])) > 1:
-                if abs(x) < 2 * PITCH - 1e-6 or not free(twin, -x, *extent(twin)):
+                if abs(x) < 8 * PITCH - 1e-6 or not free(twin, -x, *extent(twin)):
                     continue
             break
         spine(net, x)
         done.add(net)
+        if both and not x:
+            wide.add(net)
         if twin and len(channels_of.get(twin, [])) > 1:
             spine(twin, -x)
             done.add(twin)
