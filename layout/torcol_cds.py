@@ -210,15 +210,15 @@ def twin_of(name):
 # track where the stubs allow it, and otherwise keep three clear tracks from
 # a mirrored pair. Every signal net keeps a clear track on either side. The
 # mirrored pairs take their spines first, eight slots or more from the axis,
-# and keep four slots from any other spine and from each other, five from a
-# phase line, so that no long neighbour loads one side alone. A net that
-# serves both halves takes the axis with the same clearance, or two mirrored
-# spines. A phase line that runs beside a signal spine for more than
-# LONG_RUN keeps LONG_CLEAR from it, since 2.7 um left 2.7 fF from the clamp
-# phase onto one summing node. A shield cut the HOLD phase's 1 fF onto one
-# comparator node to 0.08 fF. The comparator nodes keep two clear tracks
-# from every neighbour, which keeps their total low, since they divide the
-# signal on the floating Cc.
+# and keep four slots from any other spine and from each other, so that no
+# long neighbour loads one side alone. A net that serves both halves takes
+# the axis with the same clearance, or two mirrored spines. A phase line
+# keeps LONG_CLEAR from a mirrored pair's spine, and from any signal spine
+# that it runs beside for more than LONG_RUN, since 2.7 um left 2.7 fF from
+# the clamp phase onto one summing node. A shield cut the HOLD phase's 1 fF
+# onto one comparator node to 0.08 fF. The comparator nodes keep two clear
+# tracks from every neighbour, which keeps their total low, since they
+# divide the signal on the floating Cc.
 
 AGGRESSOR = re.compile(r"^(AZ|HOLD|PH1|PH2|CLAMP|TEST|ph[12]_o(n|ff)|xnetwork\.(az|hold|clamp)_o(n|ff)"
                        r"|xnetwork\.xb.*|xnetwork\.xcolumn\.test_n)$")
@@ -702,7 +702,7 @@ def build():
             if net in wide or other in wide:
                 clear = max(clear + 2 * PITCH, 4 * PITCH)
             overlap = min(y1, max(a, b)) - max(y0, min(a, b))
-            if {net_class(net), net_class(other)} == {0, 2} and overlap > LONG_RUN:
+            if {net_class(net), net_class(other)} == {0, 2} and (overlap > LONG_RUN or {net, other} & PAIRED):
                 clear = LONG_CLEAR
             if net == other:
                 clear = PITCH
@@ -730,13 +730,11 @@ def build():
         if twin and len(channels_of.get(twin, [])) > 1:
             xs += [-p["x"] for k in channels_of[twin] for p in pins[k] if p["net"] == twin]
         centre = round(sum(xs) / len(xs) / PITCH) * PITCH
-        both = not twin and (net_class(net) == 0 and min(xs) < 0 < max(xs)
-                             or all(min(p["x"] for p in pins[k] if p["net"] == net) < 0
-                                    < max(p["x"] for p in pins[k] if p["net"] == net) for k in channels))
+        both = not twin and all(min(p["x"] for p in pins[k] if p["net"] == net) < 0
+                                < max(p["x"] for p in pins[k] if p["net"] == net) for k in channels)
         if both:
-            # A net that serves both halves in each of its channels, and
-            # any phase line that serves both, runs up the axis or else in
-            # two mirrored spines.
+            # A net that serves both halves in each of its channels runs up
+            # the axis, or else in two mirrored spines.
             centre = 0.0
         for step in range(400):
             x = centre + PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
@@ -774,10 +772,15 @@ def build():
         xs = [x for (channel, _), values in spans.items() if channel == k for x in values]
         spans[(k, "VSS")] += [min(xs), max(xs)]
 
-    # tracks on Metal3
+    # tracks on Metal3, a phase track that crosses the axis reaching as far
+    # on both sides, so that the two halves' stubs and spines cross it alike
     for (k, net), xs in spans.items():
         ty = track_y[k][net]
-        box(top, "metal3", min(xs) - 0.3, ty - WIRE / 2, max(xs) + 0.3, ty + WIRE / 2)
+        left, right = min(xs) - 0.3, max(xs) + 0.3
+        if net_class(net) == 0 and left < 0 < right:
+            right = max(right, -left)
+            left = -right
+        box(top, "metal3", left, ty - WIRE / 2, right, ty + WIRE / 2)
 
     # port labels on the lowest track of each port
     for port in ports:
