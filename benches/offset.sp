@@ -88,12 +88,12 @@ RLATCH   latch_source latch 50
 * is open, two interleaved binary searches move it, and CMPP alone through
 * the zero-code array, towards the comparator's trip. Search A takes the
 * decisions at the end of PH2 and search B those at the end of PH1, since
-* the two phases' kicks through the open HOLD switch move the trip by about
-* 0.8 mV of VREF. Each search spans 28 mV of VREF, about 5 mV either side of
-* the input-referred trip, and its six decisions close on 0.44 mV of VREF
-* (0.15 mV at the input). The second conversion's searches are centred
-* 12 mV lower, the trip shift that the 4 mV calibration step gave in a
-* nominal run on the extracted core.
+* the trip differs by about 0.8 mV of VREF between the two. Each search
+* spans 28 mV of VREF, about 5 mV either side of the input-referred trip,
+* and its six decisions close on 0.44 mV of VREF (0.15 mV at the input).
+* The second conversion's searches are centred 12 mV lower, the trip shift
+* that the 4 mV calibration step gave in a nominal run on the extracted
+* core.
 .param span     = 28m
 .param shift    = 12m
 .param decide0  = {t0+120.5n}
