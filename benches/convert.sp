@@ -10,20 +10,26 @@
 * Stimulus
 * -----------------------------------------------------------------------------
 
-.param dv0 = 7.4m
-.param dv1 = 21m
-.param dv2 = 33.4m
-.param dv3 = 45m
-.param dv4 = 57m
+.include benches/parts/torcol_hits.spice
+
+* Mid-code inputs of 11, 25, 39 and 53 mV, with the last one beyond full
+* scale to show the clip at 31. The table's steps land 0.4 to 1.7 mV low on
+* the channel's column, more at slow, so the intended steps are set per
+* corner from earlier runs.
+.param dv0 = {vdd < 1.14 ? 11.9 : 12.1}
+.param dv1 = {vdd < 1.14 ? 26.7 : 25.45}
+.param dv2 = {vdd < 1.14 ? 40.25 : 39.45}
+.param dv3 = {vdd < 1.14 ? 54.15 : 53.55}
+.param dv4 = 70
 
 * Each pulse discharges the photodiode in the window between the previous
 * conversion's HOLD and this conversion's AZ.
-IHIT photodiode 0 pwl(
-+ {tconv0-35n} 0 {tconv0-34.5n} {kq*dv0} {tconv0-30.5n} {kq*dv0} {tconv0-30n} 0
-+ {tconv1-35n} 0 {tconv1-34.5n} {kq*dv1} {tconv1-30.5n} {kq*dv1} {tconv1-30n} 0
-+ {tconv2-35n} 0 {tconv2-34.5n} {kq*dv2} {tconv2-30.5n} {kq*dv2} {tconv2-30n} 0
-+ {tconv3-35n} 0 {tconv3-34.5n} {kq*dv3} {tconv3-30.5n} {kq*dv3} {tconv3-30n} 0
-+ {tconv4-35n} 0 {tconv4-34.5n} {kq*dv4} {tconv4-30.5n} {kq*dv4} {tconv4-30n} 0)
+VWINDOW  window 0 pulse(0 1 {tconv0-35n} 0.5n 0.5n 4n 200n)
+VLEVEL   level  0 pwl(0 {dv0} {tconv0+100n} {dv0} {tconv0+101n} {dv1}
++        {tconv1+100n} {dv1} {tconv1+101n} {dv2} {tconv2+100n} {dv2} {tconv2+101n} {dv3}
++        {tconv3+100n} {dv3} {tconv3+101n} {dv4})
+BHIT     photodiode 0 i = 1u * v(window) * ({hit0} + {hit1}*v(level)
++        + {hit2}*v(level)*v(level) + {hit3}*v(level)*v(level)*v(level))
 
 VTEST  test  0 0
 VSTEP  vstep 0 0

@@ -103,7 +103,7 @@ LDCCM    c1_level  cmfb      1e9
 * Comparator node loads
 * -----------------------------------------------------------------------------
 
-VREF     vref      0         0.092
+VREF     vref      0         0.090
 XDAC     vdd 0 vref cmpp cmpn 0 0 0 0 0                      torcol_dac
 XCOMP    vdd 0 cmpp cmpn 0 comp comp_n                       torcol_comp
 
@@ -115,22 +115,22 @@ XCOMP    vdd 0 cmpp cmpn 0 comp comp_n                       torcol_comp
 * extraction. Each net here gets its whole extracted wiring capacitance
 * (`signoff extract signoff/cds.toml torcol_cds`) to ground, coupling
 * included, because the loops are opened on the schematic.
-XWSUMP   sum_p              0   cparasitic c=50f
-XWSUMN   sum_n              0   cparasitic c=45f
-XWOUTP   out_p              0   cparasitic c=63f
-XWOUTN   out_n              0   cparasitic c=56f
-XWHELDP  xnetwork.held_p    0   cparasitic c=21f
-XWHELDN  xnetwork.held_n    0   cparasitic c=21f
-XWCMPP   cmpp               0   cparasitic c=18f
-XWCMPN   cmpn               0   cparasitic c=19f
-XWCMFB   cmfb               0   cparasitic c=31f
+XWSUMP   sum_p              0   cparasitic c=40f
+XWSUMN   sum_n              0   cparasitic c=43f
+XWOUTP   out_p              0   cparasitic c=52f
+XWOUTN   out_n              0   cparasitic c=51f
+XWHELDP  xnetwork.held_p    0   cparasitic c=20f
+XWHELDN  xnetwork.held_n    0   cparasitic c=20f
+XWCMPP   cmpp               0   cparasitic c=17f
+XWCMPN   cmpn               0   cparasitic c=17f
+XWCMFB   cmfb               0   cparasitic c=39f
 XWFOLDN  xota.foldn         0   cparasitic c=17f
 XWFOLDP  xota.foldp         0   cparasitic c=17f
-XWTAIL   xota.tail          0   cparasitic c=15f
-XWC2OUTP xcmfb.c2_out_p     0   cparasitic c=26f
-XWC2OUTN xcmfb.c2_out_n     0   cparasitic c=22f
-XWC2GP   xcmfb.c2_gate_p    0   cparasitic c=25f
-XWC2GN   xcmfb.c2_gate_n    0   cparasitic c=25f
+XWTAIL   xota.tail          0   cparasitic c=21f
+XWC2OUTP xcmfb.c2_out_p     0   cparasitic c=20f
+XWC2OUTN xcmfb.c2_out_n     0   cparasitic c=21f
+XWC2GP   xcmfb.c2_gate_p    0   cparasitic c=20f
+XWC2GN   xcmfb.c2_gate_n    0   cparasitic c=20f
 
 * -----------------------------------------------------------------------------
 * Measurement

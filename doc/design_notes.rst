@@ -690,3 +690,97 @@ column held by a stiff source the step falls to -0.25 mV. A faster or a
 heavier column does not help enough, and the driven-side dummies take only
 0.025 LSB off. The row stays in ``signoff/pending`` with its best figure
 after the three recorded attempts of sections 7 and 11 and this one.
+
+23. Balanced drawing of the core
+================================
+
+On the extracted core before this change, out_p had 23.2 fF to VSS against
+14.2 fF on out_n, the channel read about -0.8 LSB of offset, and
+core_startup read 745, 505 and 505 ns at typical, slow and fast. The
+failures below were shown by ``signoff extract signoff/cds.toml torcol_cds``,
+``signoff run signoff/cds.toml --only drc,lvs`` and ``signoff sim
+signoff/cds.toml startup`` runs, some on scratch copies of the extracted
+netlist with chosen couplings removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - CMFB ripple of 9.4 mV peak to peak on the extraction, 745 ns at
+       typical.
+     - Phase lines coupled onto VBN and the C2 gate nodes. The CMFB NMOS row
+       put VBN drains beside PH2 gate pads (0.95 fF to ph2_on). With the
+       phase couplings removed from a copy of the netlist the ripple fell
+       to 1.4 mV.
+     - The row was reordered so that drains face drains (0.08 fF), 505 ns
+       at typical.
+   * - 705 ns at slow with the VBN dummies of section 17.
+     - The drawn PH1B coupling onto VBN already takes back the NMOS charge,
+       so the dummies overcompensate on the extraction.
+     - XDRBP and XDRBN were removed. 465 ns at slow.
+   * - out_p and out_n 23.2 and 14.2 fF to VSS.
+     - CFN's drop ran under the CFP plate, CFP's neighbours were sample
+       plates and CFN's VSS plates, and the array sat left of the axis.
+     - The capacitor array was mirrored about the transistor axis, with VSS
+       guards over the feedback plates and drops in the gaps. 15.1 and
+       15.3 fF.
+   * - TopMetal1 spacing of 1.53 um at the CMFB top stacks.
+     - The moved capacitors brought two stacks together.
+     - The CMFB capacitors were raised by 3.8 um.
+   * - LVS short between out_p and out_n.
+     - The two nets shared a track level while changing sides between
+       channels.
+     - A level is shared only by a pair whose nets keep to their own side in
+       every channel.
+   * - CMPN 1.07 fF to hold_on against 0.12 fF on CMPP.
+     - The router's crossing check counted Metal4 drops and dropped the VSS
+       shield in two channels.
+     - The check ignores drops, so the shields are back.
+   * - 475 ns at fast.
+     - The cmfb spine ran beside the output and sample spines.
+     - Pair spines keep eight slots from the axis and the axis net four
+       from other spines. 435 ns at fast.
+
+The pairs now match within 1 fF to VSS and 0.11 fF in their coupling to any
+phase line, except the summing nodes (20.1 and 23.9 fF), whose difference is
+the fringe of each Cs top plate to its own bottom plate, VSS on one side and
+the column on the other. core_startup reads 425, 465 and 435 ns.
+
+24. Offset search
+=================
+
+The offset bench ramped the reference over 500 ns and read a grid of
+0.21 mV at the input in 67 s of CPU a sample. It now runs two interleaved
+binary searches of six decisions in each conversion, and the script
+``benches/measure/offset_trip.py`` reads the trips from the deck's raw file.
+The table below lists what was met on the way, in ``signoff sim`` runs of the
+offset bench at typical and scratch copies of their run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A search with the latch every 10 ns read sample 1 at 0.36 mV, where
+       the ramp read 0.09 mV.
+     - The comparator's trip depends on which CMFB phase ends at the latch
+       edge, by about 0.85 mV of VREF (0.28 mV at the input). A 10 ns latch
+       lands on alternating phases.
+     - The latch runs at the sequencer's 20 ns timing, one search takes its
+       decisions at the end of PH1 and the other at the end of PH2, and the
+       offset is the mean of both.
+   * - With ``set xtrtol=7`` a sample took 31 s, but 4 of 5 trips moved by
+       one search step.
+     - The XSPICE flip-flops of the search force trtol to 1, and the looser
+       setting changes the steps that decide the trips.
+     - The deck keeps trtol at 1, 42 s a sample.
+
+With 30 samples at typical on the extracted core the bench read a sigma of
+0.933 mV with a mean of 0.28 mV, on a grid of at most 0.157 mV, in 1277 s of
+CPU. The trip's dependence on the CMFB phase at the latch edge is taken to
+come from the CMFB switches kicking the held nodes, which is not shown.
