@@ -12,15 +12,15 @@
 * The sequencer runs here as kit cells at transistor level, so its supply
 * current is part of the figure. The run converts once, powers down with the
 * clock stopped in its low phase, and wakes for one more conversion. Rising
-* clock edges lie on a 20 ns grid from tedge, and each conversion starts 200 ns
+* clock edges lie on a 20 ns grid from tedge, and each conversion starts 240 ns
 * after the first edge that follows PWR_ON.
 .param tedge      = 200n
-.param tfirstconv = {tedge+200n}
+.param tfirstconv = {tedge+240n}
 .param tclockoff  = {tfirstconv+232n}
 .param toff       = {tfirstconv+235n}
 .param twake      = {toff+500n}
 .param tclockon   = {twake+97n}
-.param twakeconv  = {tclockon+208n}
+.param twakeconv  = {tclockon+248n}
 
 VPWRSRC  pwr_source   0  pwl(0 0 {ton} 0 {ton+0.2n} {vdd} {toff} {vdd} {toff+0.2n} 0
 +                            {twake} 0 {twake+0.2n} {vdd})
@@ -72,9 +72,9 @@ VSTEP  vstep 0 0
 * they draw 21 uA at typical until the first decision.
 .ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
 
-* The clock is stopped for 690 of the 1665 ns, where the steps may grow to
+* The clock is stopped for 600 of the 1745 ns, where the steps may grow to
 * 1 ns in place of the 0.1 ns default.
-.tran 0.1n 1.665u 0 1n
+.tran 0.1n 1.745u 0 1n
 
 * -----------------------------------------------------------------------------
 * Measurement

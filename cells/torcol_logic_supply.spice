@@ -35,7 +35,7 @@ XMKEEP   supply_low READY    sense     VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
 XMLOAD   supply_low PWR_ON   VSS       VSS  sg13_lv_nmos w=0.15u l=4u    ng=1
 +        ad=0.051p as=0.051p pd=0.98u  ps=0.98u         $ about 1 uA, trips near 0.55 V at slow
 XNREADY  READY     supply_low power_off VDD VSS  sg13g2_nor2_1
-XIISO    isolate   READY     VDD       VSS  sg13g2_inv_2    $ fans out to 30 inputs
+XIISO    isolate   READY     VDD       VSS  sg13g2_inv_2    $ fans out to 26 inputs
 
 * -----------------------------------------------------------------------------
 * Outputs high in power-down
@@ -45,10 +45,12 @@ XOAZ     AZ        AZ_N      READY     VDD VSS  sg13g2_nand2_2  $ AZ switch driv
 XOCLAMP  CLAMP     CLAMP_N   READY     VDD VSS  sg13g2_nand2_2  $ clamp driver
 XOHOLD   HOLD      HOLD_N    READY     VDD VSS  sg13g2_nand2_2  $ HOLD switch driver
 XOPIX    PIXRST    PIXRST_N  READY     VDD VSS  sg13g2_nand2_2  $ pixel reset gate
-* PH1 is held closed too, so that the CMFB refresh capacitors rest between
-* VCM and VBN, both clamped to VSS. With both phases open they had no DC
-* path, and the power-down operating point failed at slow and -20 C.
+* Both CMFB phases are held closed too, so that the refresh and sensing
+* capacitors rest between VCM and VBN, both clamped to VSS. With both phases
+* open the refresh capacitors had no DC path, and the power-down operating
+* point failed at slow and -20 C. The sequencer's reset state matches.
 XOPH1    PH1       PH1_N     READY     VDD VSS  sg13g2_nand2_2  $ CMFB switch drivers
+XOPH2    PH2       PH2_N     READY     VDD VSS  sg13g2_nand2_2  $ CMFB switch drivers
 
 * -----------------------------------------------------------------------------
 * Outputs low in power-down
@@ -56,7 +58,6 @@ XOPH1    PH1       PH1_N     READY     VDD VSS  sg13g2_nand2_2  $ CMFB switch dr
 
 * Both isolation inputs of each NOR3 gate its pull-up, so two PMOS in series
 * are off in power-down and the gate leaks about a third of a buffer.
-XOPH2    PH2       PH2_N     isolate isolate VDD VSS  sg13g2_nor3_2  $ CMFB switch drivers
 XOLATCH  LATCH     LATCH_N   isolate isolate VDD VSS  sg13g2_nor3_2  $ comparator clock
 XOTEST   TESTSEL   TESTSEL_N isolate isolate VDD VSS  sg13g2_nor3_2  $ TEST swap gates
 XOB4     B4        B4_N      isolate isolate VDD VSS  sg13g2_nor3_2  $ DAC switches

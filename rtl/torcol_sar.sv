@@ -60,7 +60,7 @@ module torcol_sar (
         if (awake) mode_next = WAKE;
       end
       WAKE:
-        if (count == 4'd7) start = 1'b1;
+        if (count == 4'd9) start = 1'b1;
       CONVERT:
         if (count == 4'd9) begin
           if (testsel && test) begin
@@ -78,7 +78,7 @@ module torcol_sar (
     endcase
     if (swap) begin
       mode_next  = WAKE;
-      count_next = 4'd6;
+      count_next = 4'd8;
     end
     if (start) begin
       mode_next  = CONVERT;
@@ -96,15 +96,22 @@ module torcol_sar (
   // AZ opens at 20 ns and the clamp at 30 ns. The OTA needs about 8 ns to
   // settle the step that the AZ switches inject, and the clamp must store
   // that step before PIXRST moves the column at 40 ns.
+  //
+  // Both CMFB phases stay closed in IDLE, as in power-down, so that VCM and
+  // VBN charge the sensing capacitors directly while the clock is stopped.
+  // With both phases open the output common mode rested about 75 mV low
+  // until the clock started, and its climb during the preamble lifted the
+  // column and the photodiode that the first conversion reads.
 
-  logic az_high, clamp_high, hold_high, pulse_high;
-  logic az_low, clamp_low, hold_low, latch_low;
+  logic az_high, clamp_high, hold_high, pulse_high, idle_high;
+  logic az_low, clamp_low, hold_low, latch_low, idle_low;
 
   always_comb begin
     az_high    = 1'b1;
     clamp_high = 1'b1;
     hold_high  = 1'b1;
     pulse_high = mode_next != IDLE;
+    idle_high  = mode_next == IDLE;
     if (mode_next == CONVERT) begin
       az_high    = count_next == 4'd0;
       clamp_high = count_next <= 4'd1;
@@ -118,6 +125,7 @@ module torcol_sar (
     clamp_low = 1'b1;
     hold_low  = 1'b1;
     latch_low = 1'b0;
+    idle_low  = mode == IDLE;
     if (mode == CONVERT) begin
       az_low    = count == 4'd0;
       clamp_low = count == 4'd0;
@@ -147,8 +155,8 @@ module torcol_sar (
       az_rise    <= 1'b1;
       clamp_rise <= 1'b1;
       hold_rise  <= 1'b1;
-      ph1_rise   <= 1'b0;
-      ph2_rise   <= 1'b0;
+      ph1_rise   <= 1'b1;
+      ph2_rise   <= 1'b1;
       latch_rise <= 1'b0;
       pixrst     <= 1'b1;
       testsel    <= 1'b0;
@@ -161,17 +169,20 @@ module torcol_sar (
       az_rise    <= az_high ^ az_fall;
       clamp_rise <= clamp_high ^ clamp_fall;
       hold_rise  <= hold_high ^ hold_fall;
-      ph1_rise   <= (pulse_high && !phase_now) ^ ph1_fall;
-      ph2_rise   <= (pulse_high && phase_now) ^ ph2_fall;
+      ph1_rise   <= (idle_high || (pulse_high && !phase_now)) ^ ph1_fall;
+      ph2_rise   <= (idle_high || (pulse_high && phase_now)) ^ ph2_fall;
       latch_rise <= latch_fall;
       if (pulse_high) phase <= !phase_now;
 
       // The wake preamble releases PIXRST 140 ns before the first
       // conversion, so that the first pixel integration lasts 160 ns like
-      // every later one and collects the same dark signal.
+      // every later one and collects the same dark signal. The preamble has
+      // ten cycles so that this release comes 110 ns after PWR_ON with the
+      // clock running at once. At 70 ns the column was still falling as its
+      // sink came up, and it pulled the released photodiode down.
       case (mode_next)
         IDLE:    pixrst <= 1'b1;
-        WAKE:    pixrst <= count_next == 4'd0;
+        WAKE:    pixrst <= count_next <= 4'd2;
         CONVERT: pixrst <= count_next == 4'd2;
         CAPTURE: pixrst <= 1'b0;
       endcase
@@ -188,7 +199,7 @@ module torcol_sar (
         code  <= {bits[4:1], comp};
         valid <= 1'b1;
       end
-      if (mode_next == WAKE && (swap || count_next < 4'd6)) testsel <= test;
+      if (mode_next == WAKE && (swap || count_next < 4'd8)) testsel <= test;
       if (start) bits <= 5'd0;
     end
 
@@ -208,8 +219,8 @@ module torcol_sar (
       az_fall    <= az_low ^ az_rise;
       clamp_fall <= clamp_low ^ clamp_rise;
       hold_fall  <= hold_low ^ hold_rise;
-      ph1_fall   <= ph1_rise;
-      ph2_fall   <= ph2_rise;
+      ph1_fall   <= idle_low ^ ph1_rise;
+      ph2_fall   <= idle_low ^ ph2_rise;
       latch_fall <= latch_low ^ latch_rise;
     end
 

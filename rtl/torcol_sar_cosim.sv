@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 // d_cosim maps its digital nodes onto the top module's ports in declaration
-// order, most significant bit first, so the ports are two vectors. The four
-// outputs that are high in reset leave inverted, because the bridges start
-// low at the operating point and the analog part inverts them back.
+// order, most significant bit first, so the ports are two vectors. AZ,
+// CLAMP, HOLD and PIXRST leave inverted, because the bridges start low at
+// the operating point and the analog part inverts them back.
 module torcol_sar_cosim (
   input  logic [3:0]  inputs,
   output logic [18:0] outputs

@@ -12,9 +12,9 @@
 * -----------------------------------------------------------------------------
 
 .param ton        = 10n
-.param clockdelay = 290n
+.param clockdelay = 250n
 .param tclk       = {ton+clockdelay}
-.param tconv0     = {tclk+200n}
+.param tconv0     = {tclk+240n}
 .param tconv1     = {tconv0+200n}
 .param tconv2     = {tconv0+400n}
 .param tconv3     = {tconv0+600n}
