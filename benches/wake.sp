@@ -25,9 +25,10 @@
 * condition puts it in one of its two stored states.
 .ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
 
-* The hit lands near 25 mV, inside code 12, at every corner, so that small
-* drifts between conversions do not move the code across a transition.
-.param dvwake = {vdd < 1.14 ? 22.6m : (vdd > 1.26 ? 19.6m : 21m)}
+* The hit gives a column step near 25 mV, the middle of code 12, at every
+* corner, so that small drifts between conversions do not move the code
+* across a transition.
+.param dvwake = {vdd < 1.14 ? 22.7m : (vdd > 1.26 ? 20.1m : 21.3m)}
 
 VPWRSRC  pwr_source   0  pwl(
 + 0 0  20n 0  20.2n {vdd}  1320n {vdd}

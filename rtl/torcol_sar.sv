@@ -97,21 +97,22 @@ module torcol_sar (
   // settle the step that the AZ switches inject, and the clamp must store
   // that step before PIXRST moves the column at 40 ns.
   //
-  // Both CMFB phases stay closed in IDLE, as in power-down, so that VCM and
-  // VBN charge the sensing capacitors directly while the clock is stopped.
-  // With both phases open the output common mode rested about 75 mV low
-  // until the clock started, and its climb during the preamble lifted the
-  // column and the photodiode that the first conversion reads.
+  // Both CMFB phases stay closed in IDLE and in the first three cycles of
+  // the wake preamble, as in power-down, so that VCM and VBN charge the
+  // sensing capacitors directly until the bias has settled. With both phases
+  // open while the clock was stopped, the output common mode rested about
+  // 75 mV low, and its climb during the preamble lifted the column and the
+  // photodiode that the first conversion reads.
 
-  logic az_high, clamp_high, hold_high, pulse_high, idle_high;
-  logic az_low, clamp_low, hold_low, latch_low, idle_low;
+  logic az_high, clamp_high, hold_high, pulse_high, settle_high;
+  logic az_low, clamp_low, hold_low, latch_low, settle_low;
 
   always_comb begin
-    az_high    = 1'b1;
-    clamp_high = 1'b1;
-    hold_high  = 1'b1;
-    pulse_high = mode_next != IDLE;
-    idle_high  = mode_next == IDLE;
+    az_high     = 1'b1;
+    clamp_high  = 1'b1;
+    hold_high   = 1'b1;
+    pulse_high  = mode_next != IDLE;
+    settle_high = mode_next == IDLE || (mode_next == WAKE && count_next <= 4'd2);
     if (mode_next == CONVERT) begin
       az_high    = count_next == 4'd0;
       clamp_high = count_next <= 4'd1;
@@ -121,11 +122,11 @@ module torcol_sar (
   end
 
   always_comb begin
-    az_low    = 1'b1;
-    clamp_low = 1'b1;
-    hold_low  = 1'b1;
-    latch_low = 1'b0;
-    idle_low  = mode == IDLE;
+    az_low     = 1'b1;
+    clamp_low  = 1'b1;
+    hold_low   = 1'b1;
+    latch_low  = 1'b0;
+    settle_low = mode == IDLE || (mode == WAKE && count <= 4'd2);
     if (mode == CONVERT) begin
       az_low    = count == 4'd0;
       clamp_low = count == 4'd0;
@@ -169,8 +170,8 @@ module torcol_sar (
       az_rise    <= az_high ^ az_fall;
       clamp_rise <= clamp_high ^ clamp_fall;
       hold_rise  <= hold_high ^ hold_fall;
-      ph1_rise   <= (idle_high || (pulse_high && !phase_now)) ^ ph1_fall;
-      ph2_rise   <= (idle_high || (pulse_high && phase_now)) ^ ph2_fall;
+      ph1_rise   <= (settle_high || (pulse_high && !phase_now)) ^ ph1_fall;
+      ph2_rise   <= (settle_high || (pulse_high && phase_now)) ^ ph2_fall;
       latch_rise <= latch_fall;
       if (pulse_high) phase <= !phase_now;
 
@@ -219,8 +220,8 @@ module torcol_sar (
       az_fall    <= az_low ^ az_rise;
       clamp_fall <= clamp_low ^ clamp_rise;
       hold_fall  <= hold_low ^ hold_rise;
-      ph1_fall   <= idle_low ^ ph1_rise;
-      ph2_fall   <= idle_low ^ ph2_rise;
+      ph1_fall   <= settle_low ^ ph1_rise;
+      ph2_fall   <= settle_low ^ ph2_rise;
       latch_fall <= latch_low ^ latch_rise;
     end
 
