@@ -14,8 +14,8 @@
 * an arbitrarily long power-down, with the clock 600 ns late. The others
 * wake after 300 or 310 ns of power-down with the clock 0, 50, 100 and 150 ns
 * late. Each PWR_ON rise is placed so that the clock's first rising edge comes
-* 10 ns after the offset. Each wake ends 15 ns after the code of its steady
-* conversion is read, with the clock stopped in its low phase.
+* 10 ns after the offset. The clock stops in its low phase 15 ns after the
+* code of the steady conversion is read, and PWR_ON falls 15 ns later.
 
 * The long power-down is the operating point, and it converges as one at
 * every corner. The logic supply is held at VSS and every sequencer output by
