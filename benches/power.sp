@@ -73,8 +73,10 @@ VSTEP  vstep 0 0
 .ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
 
 * The clock is stopped for 600 of the 1745 ns, where the steps may grow to
-* 1 ns in place of the 0.1 ns default.
-.tran 0.1n 1.745u 0 1n
+* 0.5 ns in place of the 0.1 ns default. With 1 ns the run stopped on a too
+* small time step at the bench photodiode, at 1.36 us on the extracted core
+* and 1.71 us on the schematic, at typical.
+.tran 0.1n 1.745u 0 0.5n
 
 * -----------------------------------------------------------------------------
 * Measurement
