@@ -458,13 +458,25 @@ hit calibration deck at typical showed why the step was not raised further.
 At 0.3 and 0.5 ns the column step of single hits jumped by up to 3 and 4 mV
 against its neighbours, while 0.1 and 0.2 ns agreed.
 
-The wake deck keeps reltol 1e-4. In the first clean-clone CI run at reltol
-1e-3 its runs at typical and fast stopped with ``time reversal ... in Icarus
-Shim VPI`` at 1.5208 us and 3.3208 us, just after PWR_ON falls, because
-ngspice rejected a time step that the co-simulated sequencer had already
-seen. A ``signoff sim`` of the deck at typical with a 0.1 ns step and reltol
-1e-3 printed the same error in its first two minutes. The deck now sets
-reltol 1e-4 itself and keeps the 0.2 ns step.
+The wake deck first kept reltol 1e-4. In the first clean-clone CI run at
+reltol 1e-3 its runs at typical and fast stopped with ``time reversal ... in
+Icarus Shim VPI`` at 1.5208 us and 3.3208 us, just after PWR_ON falls. The
+co-simulation's output delay was 10 ps, shorter than the 0.2 ns step limit,
+so d_cosim cut a step short after Icarus had run, and a rejected retry
+landed behind Icarus's time (found by reading d_cosim's source). The delay
+is now 0.3 ns and the wake deck runs at the common reltol 1e-3. A scratch
+run of the old design and deck at typical with reltol 1e-3 and the 0.3 ns
+delay gave the same 21 codes and wake_ns of 860 ns as CI at reltol 1e-4 with
+10 ps, in 680 s of CPU against about 23 minutes.
+
+The power bench stopped with ``timestep too small`` at the bench
+photodiode's diode with its 1 ns step limit, at 1.361 us on the extracted
+core and 1.712 us on the schematic, where the photodiode is held at VDD. It
+now runs with a 0.5 ns limit. No run of the same design at 1 ns finished, so
+the comparison is with the CI run before the change (schematic, eight-cycle
+preamble, 1 ns). That run read 259.9 uW and code_error 1 at typical, and the
+0.5 ns run on the extracted core with the ten-cycle preamble reads
+273.6 uW and code_error 0.
 
 16. Ramp hits
 =============
@@ -631,17 +643,47 @@ corner.
 
 The second clean-clone CI run read wake_ns of 860 ns at typical and fast and
 410 ns at slow, against 260 ns with the pump design. In every run whose clock
-starts 50 ns or more after PWR_ON the first conversion reads 11 where the
-steady code is 12, at inputs of 24.4 to 24.9 mV, so the error is at least
-0.2 to 0.45 LSB. The conversions after it are right, and with the clock
-starting at once the first conversion is right at typical and fast. In the
-run with the clock 600 ns late the wrong conversion starts at 810 ns, which
-sets the figure. The startup bench needs 355 to 425 ns to settle the output
-common mode from either rail with the new CMFB switches, while the preamble
-gives eight cycles (four transfers) after the clock starts. That the common
-mode is still moving at the first conversion is the likely cause, and it is
-not yet shown. A longer preamble moves every conversion of the benches, so
-it waits for a run of all of them.
+started 50 ns or more after PWR_ON the first conversion read 11 where the
+steady code is 12. A scratch copy of the wake deck with three wakes (clock
+600 ns late, at once and 150 ns late) at typical showed that the channel
+converted its input correctly and the input itself was short. The first
+conversion's column step was 23.48 and 23.62 mV against 24.39 to 24.65 mV
+later. The table below lists this failure and those that followed, from that
+deck and ``signoff sim signoff/torcol.toml wake`` runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First conversion one code low after a late clock.
+     - While the clock was stopped both CMFB phases were open, so C1 alone
+       set the output common mode, 532.7 mV against VCM of 607.6 mV. Its
+       climb after the clock start lifted the column through AZ and Cs, and
+       the column carried the floating photodiode 2.5 mV high, so Vsig read
+       0.9 mV high.
+     - Both CMFB phases stay closed in IDLE, and PH2 is held high in
+       power-down like PH1, so VCM and VBN charge C1 directly (601.4 mV
+       against 602.0 mV while the clock is stopped).
+   * - With the clock at once the first conversion then read 13.
+     - The column was still falling at a PIXRST release 70 ns after PWR_ON,
+       while VCM overshot to 724 mV.
+     - The preamble is ten cycles, so the first conversion starts 240 ns
+       after the first clock edge and PIXRST falls 140 ns before it.
+   * - With the clock at once at slow the first conversion read 11 twice.
+     - The refresh capacitors had taken VCM - VBN while VCM was still
+       rising, and the common mode moved by 19 mV inside the first
+       conversion.
+     - Both phases stay closed through the first three preamble cycles.
+   * - wake_ns of 900 ns at fast on the extracted core.
+     - A 24.45 mV step sat on the core's 11 to 12 transition.
+     - The wake hits land near the mid-code 25 mV at every corner.
+
+After these fixes the wake bench reads 250 ns at typical, slow and fast, and
+every one of its 21 judged conversions reads 12. The stretch row (200 ns) is
+not met, since the first conversion starts 250 ns after PWR_ON.
 
 22. Residual injection and the column
 =====================================

@@ -46,9 +46,11 @@ bench and row of ``signoff/torcol.toml`` that covers it in CI.
        power-down halves once per 200 ns and still reads 110 mV at the first
        judged conversion.
      - Blocking
-     - PH1 and PH2 alternate on every clock cycle in every state, C2 equals C1,
-       and a wake preamble precedes the first conversion, which starts ten
-       clock cycles after the clock restarts.
+     - PH1 and PH2 alternate on every clock cycle while the channel runs,
+       C2 equals C1, and both are held closed in power-down, in reset and
+       through the first three cycles of the ten-cycle wake preamble, so
+       VCM and VBN charge C1 directly. The first conversion starts 240 ns
+       after the first clock edge.
      - wake (wake), startup (startup)
    * - R4
      - A boosted level of VCM plus VDD reaches 1.92 V at fast against the
