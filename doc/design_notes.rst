@@ -688,9 +688,9 @@ not met, since the first conversion starts 250 ns after PWR_ON.
 22. Residual injection and the column
 =====================================
 
-The injection row stays open. On the schematic without wire loads it reads
-0.280 LSB at typical, and on the extracted core before the halves were
-balanced 0.336 LSB, against 0.25. Nearly all of it is the clamp step, which
+On the schematic without wire loads the injection bench read 0.280 LSB at
+typical, and on the extracted core before the halves were balanced
+0.336 LSB, against 0.25. Nearly all of it is the clamp step, which
 grows from -0.70 mV at zero input to -1.30 mV near full scale at the
 comparator node. The runs below are scratch copies of the deck that
 ``signoff sim signoff/torcol.toml injection --corner typical --schematic``
@@ -730,8 +730,14 @@ the OTA turns the common-mode motion into a differential drift of about
 -0.15 mV per ns at its outputs, which the clamp stores as a step. With the
 column held by a stiff source the step falls to -0.25 mV. A faster or a
 heavier column does not help enough, and the driven-side dummies take only
-0.025 LSB off. The row stays in ``signoff/pending`` with its best figure
-after the three recorded attempts of sections 7 and 11 and this one.
+0.025 LSB off, so none of these was kept.
+
+On the balanced drawing of section 23, with the wake changes of section 21
+(both CMFB phases closed in reset, the 0.3 ns co-simulation delay) and the
+1 ns PWR_ON edge, ``signoff sim`` runs of the injection bench on the
+extracted core read 0.163, 0.185 and 0.113 LSB at typical, slow and fast,
+with a clamp step of -0.34 mV at zero input at typical. The row is met.
+Which of these changes took the clamp step down was not separated.
 
 23. Balanced drawing of the core
 ================================

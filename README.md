@@ -117,7 +117,7 @@ The commands below are run from the project root.
 | Command          | Action |
 |------------------|--------|
 | `make channel`   | Builds the sequencer, runs the convert bench at typical and prints the input, the code and the expected code of each conversion |
-| `make layout`    | Builds `build/gds/torcol_cds.gds` and the core's cells without wire loads for LVS |
+| `make layout`    | Builds `build/gds/torcol_cds.gds` from the layout script |
 | `make check`     | Runs the short tests of the project's measurement scripts |
 | `make crossings` | Runs the startup, stability, switches and convert benches at the crossings of `crossings/torcol_crossings.toml` (outside CI) |
 | `make test`      | Builds the sequencer, its kit-cell netlist and the layout, runs `make check`, then `signoff run` on every configuration in `signoff/` |
