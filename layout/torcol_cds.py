@@ -547,12 +547,14 @@ def build():
         cmfb_w, cmfb_y = 5.1, 3.8
         x_cap = x_stack - 3.0 - cmfb_w
         for name in CMFB_CAPS:
-            top_net, bottom = caps.pop(pick(name))["nets"]
-            x = flip(x_cap, cmfb_w)
-            cap_unit(caps_cell, cmfb_w, x, cmfb_y)
-            centre = x + cmfb_w / 2
-            square(caps_cell, "topvia2", centre, cmfb_y + cmfb_w / 2, 0.9)
-            box(caps_cell, "top2", centre - 1.0, 1.0, centre + 1.0, cmfb_y + cmfb_w / 2)
+            cap = caps.pop(pick(name))
+            top_net, bottom = cap["nets"]
+            size = microns(cap["w"])
+            x = flip(x_cap, size)
+            cap_unit(caps_cell, size, x, cmfb_y)
+            centre = x + size / 2
+            square(caps_cell, "topvia2", centre, cmfb_y + size / 2, 0.9)
+            box(caps_cell, "top2", centre - 1.0, 1.0, centre + 1.0, cmfb_y + size / 2)
             top_stack(caps_cell, centre, 1.0)
             drops.append((top_net, centre, 1.0))
             drops.append((bottom, flip(x_cap + 0.6, 0), cmfb_y + 0.8))
