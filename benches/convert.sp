@@ -47,6 +47,11 @@ let tstep  = 0.1n
 let period = 200n
 
 run
+let tend = time[length(time) - 1]
+if tend < tfirst + 5*period + 100n
+  echo "transient ended early at $&tend s"
+  quit 1
+end
 linearize v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let half  = vdd_level / 2
 let worst = 0

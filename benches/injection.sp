@@ -44,6 +44,11 @@ let tstep  = 0.1n
 let period = 200n
 
 run
+let tend = time[length(time) - 1]
+if tend < tfirst + 3*period + 99n
+  echo "transient ended early at $&tend s"
+  quit 1
+end
 linearize v(col) v(xdut.cmpp) v(xdut.cmpn)
 let diff  = v(xdut.cmpp) - v(xdut.cmpn)
 let steps = vector(6)*0

@@ -96,6 +96,11 @@ XCOMPL   vdd 0 cmpp_low cmpn_low 0 comp_low comp_n_low       torcol_comp
 set num_threads=1
 save v(xcdsh.out_p) v(xcdsh.out_n) v(xcdsl.out_p) v(xcdsl.out_n)
 run
+let tend = time[length(time) - 1]
+if tend < stop_time - 1n
+  echo "transient ended early at $&tend s"
+  quit 1
+end
 linearize v(xcdsh.out_p) v(xcdsh.out_n) v(xcdsl.out_p) v(xcdsl.out_n)
 let tstep   = 0.1n
 let cm_high = (v(xcdsh.out_p) + v(xcdsh.out_n))/2

@@ -60,6 +60,11 @@ set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let tstep = 0.1n
 run
+let tend = time[length(time) - 1]
+if tend < tfirst + 3*test_period + 220n
+  echo "transient ended early at $&tend s"
+  quit 1
+end
 linearize v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let half  = vdd_level / 2
 let worst = 0
