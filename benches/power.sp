@@ -72,11 +72,10 @@ VSTEP  vstep 0 0
 * they draw 21 uA at typical until the first decision.
 .ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
 
-* The clock is stopped for 600 of the 1745 ns, where the steps may grow to
-* 0.5 ns in place of the 0.1 ns default. With 1 ns the run stopped on a too
-* small time step at the bench photodiode, at 1.36 us on the extracted core
-* and 1.71 us on the schematic, at typical.
-.tran 0.1n 1.745u 0 0.5n
+* The steps keep the 0.2 ns limit of the other decks through the 600 ns
+* with the clock stopped. With 1 ns, and later with 0.5 ns, the run stopped
+* on a too small time step at the bench photodiode at typical.
+.tran 0.1n 1.745u 0 0.2n
 
 * -----------------------------------------------------------------------------
 * Measurement

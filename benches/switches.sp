@@ -91,8 +91,8 @@ VAZP     az_far_p  ota       -10m
 VAZN     az_far_n  ota       -10m
 
 XDRVHOLD vdd vss hold hold_on hold_off                       torcol_boost
-XHOLDP   ota       hold_far_p hold_on  hold_off  vdd vss     torcol_cds_hold
-XHOLDN   ota       hold_far_n hold_on  hold_off  vdd vss     torcol_cds_hold
+XHOLDP   ota       hold_far_p hold_on  hold_off  ota vdd vss torcol_cds_hold
+XHOLDN   ota       hold_far_n hold_on  hold_off  ota vdd vss torcol_cds_hold
 VHOLDP   hold_far_p ota      -10m
 VHOLDN   hold_far_n ota      -10m
 

@@ -25,10 +25,12 @@
 * condition puts it in one of its two stored states.
 .ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
 
-* The hit gives a column step near 25 mV, the middle of code 12, at every
-* corner, so that small drifts between conversions do not move the code
-* across a transition.
-.param dvwake = {vdd < 1.14 ? 22.7m : (vdd > 1.26 ? 20.1m : 21.3m)}
+* The hit gives a column step near 24.6 mV, the middle of code 12 with the
+* channel's offset, at every corner, so that small drifts between
+* conversions do not move the code across a transition. The first
+* conversion after a long power-down reads a column step about 0.6 mV
+* larger than the later ones.
+.param dvwake = {vdd < 1.14 ? 22.5m : (vdd > 1.26 ? 19.4m : 20.9m)}
 
 VPWRSRC  pwr_source   0  pwl(
 + 0 0  20n 0  20.2n {vdd}  1320n {vdd}

@@ -23,15 +23,19 @@ XDUMP    B         PHI       B         VDD  sg13_lv_pmos w=1.8u  l=0.13u ng=1
 .ends torcol_cds_switch
 
 * The HOLD switch has the AZ sizes, since its channel charge follows the
-* OTA output and the conduction row sets both.
-.subckt torcol_cds_hold A B PHI PHIB VDD VSS
+* OTA output and the conduction row sets both. The PMOS well sits on the
+* other output, so that the junctions of B on that well cancel what A
+* couples onto B while the switch is open. A column hit during the SAR
+* cycles moves both outputs, and with the well on A it moved the comparator
+* nodes by 1 mV and narrowed the odd codes by a third of an LSB.
+.subckt torcol_cds_hold A B PHI PHIB WELL VDD VSS
 XMAINN   A         PHI       B         VSS  sg13_lv_nmos w=1.8u  l=0.13u ng=1
 +        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ W/L 14, lower output range at slow
-XMAINP   A         PHIB      B         A    sg13_lv_pmos w=3.6u  l=0.13u ng=1
+XMAINP   A         PHIB      B         WELL sg13_lv_pmos w=3.6u  l=0.13u ng=1
 +        ad=1.224p as=1.224p pd=7.88u  ps=7.88u          $ W/L 28, upper output range at slow
 XDUMN    B         PHIB      B         VSS  sg13_lv_nmos w=0.9u  l=0.13u ng=1
 +        ad=0.306p as=0.306p pd=2.48u  ps=2.48u          $ half of XMAINN
-XDUMP    B         PHI       B         VDD  sg13_lv_pmos w=1.8u  l=0.13u ng=1
+XDUMP    B         PHI       B         WELL sg13_lv_pmos w=1.8u  l=0.13u ng=1
 +        ad=0.612p as=0.612p pd=4.28u  ps=4.28u          $ half of XMAINP
 .ends torcol_cds_hold
 
@@ -111,8 +115,8 @@ XAZP     OUTN      SUMP      az_on     az_off    VDD VSS     torcol_cds_switch
 XAZN     OUTP      SUMN      az_on     az_off    VDD VSS     torcol_cds_switch
 
 * hold and output offset storage
-XHOLDP   OUTP      held_p    hold_on   hold_off  VDD VSS     torcol_cds_hold
-XHOLDN   OUTN      held_n    hold_on   hold_off  VDD VSS     torcol_cds_hold
+XHOLDP   OUTP      held_p    hold_on   hold_off  OUTN VDD VSS  torcol_cds_hold
+XHOLDN   OUTN      held_n    hold_on   hold_off  OUTP VDD VSS  torcol_cds_hold
 XCCP     CMPP      held_p    cap_cmim  w=14.55u l=14.55u        $ 320 fF, kc near 0.6 with the DAC and comparator
 XCCN     CMPN      held_n    cap_cmim  w=14.55u l=14.55u        $ matches XCCP
 XCLAMPP  CMPP      VCMC      clamp_on  clamp_off VSS         torcol_cds_clamp

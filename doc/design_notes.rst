@@ -832,3 +832,125 @@ With 30 samples at typical on the extracted core the bench read a sigma of
 0.933 mV with a mean of 0.28 mV, on a grid of at most 0.157 mV, in 1277 s of
 CPU. The trip's dependence on the CMFB phase at the latch edge is taken to
 come from the CMFB switches kicking the held nodes, which is not shown.
+
+25. Odd codes and hits during the SAR cycles
+============================================
+
+On the extracted core the ramp bench read odd codes about 1 mV wide and even
+codes about 3 mV wide, and the convert bench at typical read 18 for 38.9 mV.
+The runs below are scratch copies of the convert deck at typical on the
+extracted core, each with twelve conversions from 19 to 24.5 mV in 0.5 mV
+steps and the comparator nodes saved. A decision threshold is the column
+step at which the differential before that cycle's latch crosses zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Run
+     - Finding
+     - Conclusion
+   * - As drawn.
+     - The bit 1 and bit 2 thresholds lay at 19.86 and 23.81 mV against 20
+       and 24 mV, and the bit 0 threshold at about 22.5 mV against 22 mV.
+       The bit 0 trial moved the comparator nodes by 5.72 mV against 4.40 mV
+       a unit for the other bits.
+     - Only the last decision is late, by about a third of an LSB.
+   * - Latch held low, so every bit is set in turn without a decision.
+     - Bits 4 to 1 gave 4.34 to 4.40 mV a unit and bit 0 4.74 mV. The
+       differential drifted by -0.75 mV in cycle 8 and -0.32 mV in cycle 9,
+       while the column fell by 19 mV under the next conversion's hit, which
+       the bench delivers 35 ns before that conversion.
+     - The OTA still amplifies the column after HOLD opens, and its outputs
+       reach the floating Cc plates through the open HOLD switch (4.3 fF of
+       drawn coupling from out_p to held_p, and the junctions of held_p on
+       the PMOS well, which sat on out_p).
+   * - 5.2 fF from each output to the other side's held node, added to a copy
+       of the extracted netlist.
+     - The drift fell to -0.06 mV, but the DAC steps fell by 1.7%, and the
+       smallest cap_cmim whose TopMetal1 passes the width rule is 2.2 um
+       (7.5 fF), which would overshoot.
+     - Not kept.
+   * - The PMOS wells of the HOLD switch and its dummy tied to the other
+       output, in a copy of the netlist.
+     - The drift fell to -0.21 and -0.12 mV, with the DAC steps unchanged.
+     - Kept, in ``torcol_cds_hold`` and the layout.
+
+With the wells on the other output the drawn core passes DRC and LVS, its
+area falls from 37301 to 37095 um2, and the same twelve-conversion deck on
+the new extraction puts the bit 0, 1 and 2 thresholds at 21.74, 19.87 and
+23.82 mV, so the last decision now sits with the others, within 0.15 mV.
+``signoff sim signoff/torcol.toml convert --corner typical`` on the new
+extraction reads codes 6, 12, 19, 26 and 31 for 12.1, 25.0, 38.9, 52.9 and
+70.4 mV (code_error 0). The injection bench at slow reads 0.229 LSB
+against 0.185 LSB before, and the switches bench at slow still reads
+7.40 kOhm and 1.369 V. The conduction figure comes from the bench's switch
+with its well on its own node, since both halves there share one node.
+
+26. Bench and fault repairs on the extracted core
+=================================================
+
+The table below lists the failures of benches and of the planted circuit
+fault that the extracted core brought, from ``signoff run`` and ``signoff
+sim`` runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The convert deck stopped at fast with ``timestep too small`` just
+       after PWR_ON rose.
+     - PWR_ON rose in 0.2 ns, and the logic header and the closed CMFB
+       switches turned on together.
+     - PWR_ON rises in 1 ns in the channel benches
+       (``benches/parts/torcol_clocking.spice``).
+   * - The refresh fault (C2 a quarter of its size) was not caught on the
+       extracted core.
+     - The layout script drew the CMFB capacitors at a fixed 5.1 um, so the
+       patched netlist never reached the extracted core, and the startup
+       row read the unchanged layout.
+     - The script draws each CMFB capacitor at its netlist size, and the
+       fault entry rebuilds the layout (``build = "make layout"``). The
+       startup bench then reads 695 to 715 ns against 500 ns.
+   * - The power bench at typical stopped with ``timestep too small`` at
+       552.2 ns, in the first decision after power-up, naming VREF before
+       the wells of section 25 and the bench photodiode after them. Offset
+       sample 7 stopped at 511.8 ns before the wells.
+     - Not shown. On a scratch copy the stop moved with small changes. The
+       same deck ending at 552.3 ns finished, ``maxord=2`` stopped at the
+       same time, and ``rshunt=1e12`` passed typical while the fast run then
+       stopped at 1.672 us at the photodiode.
+     - The power deck keeps the 0.2 ns step limit of the other decks in
+       place of 0.5 ns. At fast it reads 343.6 uW, 0.4889 uA and code_error
+       0 against 343.1 uW, 0.4902 uA and 0 with 0.5 ns, in 884 s of CPU. At
+       typical it reads 275.3 uW and code_error 1 (47.9 mV reads 24). The
+       offset deck is unchanged, and all 30 samples ran on the new
+       extraction.
+   * - The wake bench read 900 ns at typical and fast after the wells of
+       section 25.
+     - The first conversion after a long power-down reads a column step
+       about 0.6 mV larger than the later ones, and with the bit 0
+       threshold moved down 25.7 to 26.2 mV now reads 13, while the steady
+       step of 25.1 to 25.4 mV reads 12.
+     - The wake hits aim at 24.6 mV, the middle of code 12 with the
+       channel's offset of about -0.15 mV. ``signoff sim`` of the wake
+       bench then reads 250 ns at typical, slow and fast, with the first
+       conversion after 600 ns of stopped clock at 25.0 to 25.1 mV.
+
+27. Ramp steps on the extracted core
+====================================
+
+The ramp_steps row (5%) was met on the schematic at typical and slow after
+the three attempts of section 16 (3.9% and 2.1%) and missed at fast
+(5.3%). On the extracted core with the HOLD wells of section 25, the
+``signoff run`` of ``signoff/torcol.toml`` read 15.8% at typical, 10.2% at
+slow and 4.1% at fast, with every code from 8 to 23 present and no reversal
+at any corner. At typical 21 of the 31 steps lie within 7% of 1 mV. The
+other ten come in pairs, a short step of 0.84 to 0.89 mV and then a long one
+of 1.07 to 1.10 mV, so single conversions read 0.1 to 0.16 mV low while the
+hits rise evenly. At slow three steps lie beyond 7% (0.90 to 0.92 mV) and at
+fast none. Which part of the extracted core moves those conversions is not
+shown, so the row stays in ``signoff/pending`` with these figures.
