@@ -202,7 +202,8 @@ second reading of the changed plan by a reviewer who had no part in it.
      - Costs the CI aim
      - The pump is gone, the decks run at reltol 1e-3 with a 0.2 ns maximum
        step (compared at typical in the design notes), the ramp runs exactly
-       32 conversions and the offset bench's ramps are shorter.
+       32 conversions and the offset bench takes its trips from two
+       interleaved binary searches in place of ramps.
      - The clean-clone CI wall time and the run-time table in the README
    * - R17
      - The drawn core had no locked configuration, and the schematic

@@ -19,45 +19,47 @@ capacitor in its own driver, so no rail above VDD is needed.
 
 The table below gives the figures of the sign-off rows. Each comes from the
 `signoff run` of `signoff/torcol.toml` that `bash .ci/run` started in a clean
-clone of commit fbc91fe with `../shared` beside it. That run ended in
-SIGNOFF FAIL on the wake row alone, which now stands in `signoff/pending`.
-Later commits change only `signoff/pending`, documents and the runner of the
-short tests. Every figure is from the schematic, with estimated wire loads. The
-channel benches do not run on the extracted core yet (section 2). Rows that
-are not met stand in `signoff/pending` with their figures.
+clone of commit a0cdd10 with `../shared` beside it. That run ended in SIGNOFF
+OPEN, with only the rows of `signoff/pending` failing. Later commits change
+only documents. The convert, ramp, tester, injection, offset, noise, power,
+wake and startup benches run on the extracted core (E). The switches bench
+runs the switches and drivers from their schematics (S), and the stability
+bench opens the loop inside the core's schematic and adds the core's wire
+loads from the extraction as cparasitic (S).
 
-| Row | Figure | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|---|
-| conversion_typical | convert.code_error | 0 LSB | 0 | | | met |
-| conversion | convert.code_error | 1 LSB | 0 | 0 | 0 | met |
-| codes_present | ramp.missing_codes | 0 | 0 | 0 | 0 | met |
-| monotonic | ramp.reversals | 0 | 0 | 0 | 0 | met |
-| ramp_steps (project) | ramp.step_spread_pct | 5% | 3.9 | 2.1 | 5.3 | pending |
-| tester_steps | tester.step_error | 1 LSB | 0 | 0 | 0 | met |
-| charge_injection | injection.residual_lsb | 0.25 LSB | 0.254 | 0.264 | 0.167 | pending |
-| switch_conduction | switches.ron_kohm | 10 kOhm | | 7.44 | | met |
-| switch_stress (project) | switches.stress_v | 1.5 V | 1.425 | 1.366 | 1.469 | met |
-| offset_sigma | offset.offset_mv, sigma of 30 | 2 mV | 0.81 | | | met |
-| noise | noise.noise_uv, 85 C, .noise estimate | 600 uV | | 391.5 | | met |
-| active_power | power.active_uw | 300 uW | 259.9 | | | met |
-| powerdown_current | power.powerdown_ua | 1 uA | | | 0.561 | met |
-| power_conversion (project) | power.code_error | 1 LSB | 1 | | 1 | met |
-| wake | wake.wake_ns | 500 ns | 860 | 410 | 860 | pending |
-| stability | stability.pm_deg | 60 deg min | 74.8 | 69.7 | 76.3 | met |
-| cm_stability | stability.pm_cm_deg | 45 deg min | 90.3 | 93.1 | 89.0 | met |
-| vcm_stability (project) | stability.pm_vcm_deg | 60 deg min | 74.2 | 73.4 | 76.4 | met |
-| vcmc_stability (project) | stability.pm_vcmc_deg | 60 deg min | 81.7 | 80.6 | 82.6 | met |
-| startup | startup.settle_ns | 500 ns | 355 | 425 | 395 | met |
-| dnl, model_agreement, logic and flow rows | | | | | | not built, pending |
+| Row | Figure | Limit | Typical | Slow | Fast | View | Status |
+|---|---|---|---|---|---|---|---|
+| conversion_typical | convert.code_error | 0 LSB | 0 | | | E | met |
+| conversion | convert.code_error | 1 LSB | 0 | 0 | 1 | E | met |
+| codes_present | ramp.missing_codes | 0 | 0 | 0 | 0 | E | met |
+| monotonic | ramp.reversals | 0 | 0 | 0 | 0 | E | met |
+| ramp_steps (project) | ramp.step_spread_pct | 5% | 15.8 | 10.2 | 4.1 | E | pending |
+| tester_steps | tester.step_error | 1 LSB | 0 | 0 | 0 | E | met |
+| charge_injection | injection.residual_lsb | 0.25 LSB | 0.147 | 0.229 | 0.098 | E | met |
+| switch_conduction | switches.ron_kohm | 10 kOhm | | 7.40 | | S | met |
+| switch_stress (project) | switches.stress_v | 1.5 V | 1.426 | 1.369 | 1.469 | S | met |
+| offset_sigma | offset.offset_mv, sigma of 30 | 2 mV | 1.09 | | | E | met |
+| noise | noise.noise_uv, 85 C | 600 uV | | 377.8 | | E | met |
+| active_power | power.active_uw | 300 uW | 275.3 | | | E | met |
+| powerdown_current | power.powerdown_ua | 1 uA | | | 0.489 | E | met |
+| power_conversion (project) | power.code_error | 1 LSB | 1 | | 0 | E | met |
+| wake | wake.wake_ns | 500 ns | 250 | 250 | 250 | E | met |
+| stability | stability.pm_deg | 60 deg min | 73.1 | 66.4 | 75.1 | S | met |
+| cm_stability | stability.pm_cm_deg | 45 deg min | 91.6 | 93.1 | 90.9 | S | met |
+| vcm_stability (project) | stability.pm_vcm_deg | 60 deg min | 74.7 | 74.1 | 76.8 | S | met |
+| vcmc_stability (project) | stability.pm_vcmc_deg | 60 deg min | 81.7 | 80.7 | 82.6 | S | met |
+| startup | startup.settle_ns | 500 ns | 425 | 465 | 435 | E | met |
+| dnl, model_agreement, logic and flow rows | | | | | | | not built, pending |
 
 Besides those rows, the power bench splits the power-down current at fast into
 the logic behind its header (39.9 nA), the always-on isolation cells
-(56.5 nA), the analog blocks with the clock buffer (421.8 nA) and the IBIAS
+(53.8 nA), the analog blocks with the clock buffer (352.4 nA) and the IBIAS
 pin (42.7 nA). The analog branch is over its 300 nA budget line and the
-total is within the limit. The offset samples fall on a grid of 0.21 mV at
-the input. The stretch row noise_stretch (400 uV) is met at 391.5 uV and
-wake_stretch (200 ns) is not. The first conversion after a wake with a late
-clock reads one code low (design notes, section 21).
+total is within the limit. The 30 offset samples have a mean of 0.11 mV and
+fall on a grid of at most 0.146 mV at the input. The stretch row
+noise_stretch (400 uV) is met at 377.8 uV, and wake_stretch (200 ns) is not,
+since the first conversion starts 250 ns after PWR_ON. The planted fault
+`cmfb_small_refresh` is caught by the startup row (design notes, section 26).
 
 ## 2. Drawn core
 
@@ -69,46 +71,39 @@ extracted core.
 | Item | Result |
 |---|---|
 | DRC (KLayout deck) | 0 errors |
-| LVS (netgen) | match, against the core's cells without their estimated wire loads |
-| Area | 37,711 um2 (116.6 by 322.3 um) |
-| core_startup | 745, 505 and 505 ns at typical, slow and fast, limit 500 ns, pending |
+| LVS (netgen) | match |
+| Area | 37,095 um2 (127.3 by 291.4 um) |
+| core_startup | 425, 465 and 435 ns at typical, slow and fast, limit 500 ns, pending until the bias, DAC and comparator are drawn |
 | Planted fault `layout_gate_via_mirror` | caught by LVS |
 
 ![Drawn CDS core](doc/torcol_cds_layout.png)
 
-On the extracted core a scratch `signoff sim` of the convert bench at typical
-read codes 2, 12, 24 against 3, 12, 23, from a gain 8% high (the floating
-Cc's parasitics, VREF not trimmed for them) and an offset near -0.8 LSB (layout
-asymmetry). The channel benches therefore still run the schematic, and this
-stands in `signoff/pending`.
-
 ## 3. Run time
 
-The clean-clone CI run took 1908 s (31.8 minutes) on eight cores, just over
-the 30-minute aim. The three wake runs started about ten minutes in and ran
-alone at the end, so they set the wall time. Each ngspice run uses one
-thread. The table below gives the CPU seconds of single `signoff sim` runs made
-while the design was closed, some of them with other runs sharing the
-machine. Cells left empty were not measured on their own.
+The clean-clone CI run took 1750 s (29.2 minutes) on eight cores, with
+11577 s of user CPU. Each ngspice run uses one thread, and the sign-off runs
+eight of them at a time. The table below gives the seconds of each run in
+that CI run, from the time stamps of its run folder. With eight runs on eight
+cores they stand for the CPU seconds of each run.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
-| convert | 1.61 us | 110 s | 125 s | |
-| ramp (32 conversions and the settling conversions) | 7.82 us | 598 s | | |
-| tester | 2.29 us | | 192 s | |
-| injection | 1.0 us | 79 s | 88 s | |
-| offset, per sample | 1.52 us of the core | 67 s | | |
-| switches | 0.48 us | 36 s | 36 s | 36 s |
-| startup | 0.8 us | 41 s | 41 s | |
-| stability | AC | 13 s | 13 s | |
-| noise | .noise | | 14 s | |
+| convert | 1.61 us | 185 s | 187 s | 184 s |
+| ramp (32 conversions and the settling conversions) | 7.82 us | 1053 s | 1073 s | 1062 s |
+| tester | 2.29 us | 270 s | 270 s | 283 s |
+| injection | 1.0 us | 118 s | 133 s | 122 s |
+| offset, 30 samples | 1.52 us of the core each | 1657 s (55 s a sample) | | |
+| noise | .noise at 85 C | | 17 s | |
+| power | 1.745 us | 831 s | | 812 s |
+| wake | 7.81 us | 832 s | 877 s | 839 s |
+| switches | 0.48 us | 40 s | 39 s | 37 s |
+| startup | 0.8 us | 75 s | 69 s | 69 s |
+| stability | AC | 19 s | 28 s | 18 s |
+| startup of `signoff/cds.toml` | 0.8 us | 64 s | 63 s | 67 s |
 
-The convert bench takes about 14 s of CPU per 200 ns conversion at typical on
-the schematic (110 s for eight conversion periods), against the aim of 10 s.
-The wake deck runs at reltol 1e-4 (design notes, section 15), so it is the
-longest run. Earlier single runs of the power and wake benches at reltol
-1e-4, before the common options were changed, took 1261 s (power, typical),
-1345 s (power, fast) and 2458 s (wake, typical).
+On the extracted core the convert bench takes about 23 s per 200 ns
+conversion at typical (185 s for eight conversion periods) and the ramp
+about 27 s, against the aim of 10 s, which is not met.
 
 ## 4. Commands
 
