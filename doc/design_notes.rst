@@ -954,3 +954,17 @@ of 1.07 to 1.10 mV, so single conversions read 0.1 to 0.16 mV low while the
 hits rise evenly. At slow three steps lie beyond 7% (0.90 to 0.92 mV) and at
 fast none. Which part of the extracted core moves those conversions is not
 shown, so the row stays in ``signoff/pending`` with these figures.
+
+28. Simulation cost on the extracted core
+=========================================
+
+In the clean-clone CI run of commit a0cdd10 the convert bench took 185 s at
+typical for its eight conversion periods, about 23 s a conversion against
+the aim of 10 s, and the whole CI run took 1750 s. Section 15 records the
+options that were changed for cost. One more comparison was made on a
+scratch copy of that run's convert deck at typical. With ``set xtrtol=7``,
+which lifts the truncation tolerance that the XSPICE bridges otherwise hold
+at 1, the run took 97 s of CPU against 169 s, but the first column step
+moved from 12.10 to 11.88 mV and its code from 6 to 5, and the fourth moved
+by 0.11 mV. The ramp row judges steps to 0.05 mV, so the option was not
+kept, and the aim of 10 s a conversion is not met.
