@@ -924,7 +924,8 @@ sim`` runs.
        same time, and ``rshunt=1e12`` passed typical while the fast run then
        stopped at 1.672 us at the photodiode.
      - The power deck keeps the 0.2 ns step limit of the other decks in
-       place of 0.5 ns. At fast it reads 343.6 uW, 0.4889 uA and code_error
+       place of 0.5 ns. Scratch copies of the deck on the extracted core
+       compare the two. At fast it reads 343.6 uW, 0.4889 uA and code_error
        0 against 343.1 uW, 0.4902 uA and 0 with 0.5 ns, in 884 s of CPU. At
        typical it reads 275.3 uW and code_error 1 (47.9 mV reads 24). The
        offset deck is unchanged, and all 30 samples ran on the new
@@ -946,7 +947,7 @@ sim`` runs.
 The ramp_steps row (5%) was met on the schematic at typical and slow after
 the three attempts of section 16 (3.9% and 2.1%) and missed at fast
 (5.3%). On the extracted core with the HOLD wells of section 25, the
-``signoff run`` of ``signoff/torcol.toml`` read 15.8% at typical, 10.2% at
+clean-clone CI run of commit a0cdd10 read 15.8% at typical, 10.2% at
 slow and 4.1% at fast, with every code from 8 to 23 present and no reversal
 at any corner. At typical 21 of the 31 steps lie within 7% of 1 mV. The
 other ten come in pairs, a short step of 0.84 to 0.89 mV and then a long one
