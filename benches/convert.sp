@@ -47,44 +47,12 @@ let tstep  = 0.1n
 let period = 200n
 
 run
-let tend = time[length(time) - 1]
-if tend < tfirst + 5*period + 100n
-  echo "transient ended early at $&tend s"
-  quit 1
-end
+let run_end = tfirst + 5*period + 100n
+source $ROOT/benches/measure/early_end.ctl
 linearize v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-let half  = vdd_level / 2
-let worst = 0
-let k = 0
-while k lt 5
-  let t0   = tfirst + k*period
-  let vsig = v(col)[floor((t0 + 19.5n)/tstep + 0.5)]
-  let vrst = v(col)[floor((t0 + 89.5n)/tstep + 0.5)]
-  let dv   = vrst - vsig
-  let ideal = floor(dv/2m)
-  if ideal lt 0
-    let ideal = 0
-  end
-  if ideal gt 31
-    let ideal = 31
-  end
-  let index = floor((t0 + period + 100n)/tstep + 0.5)
-  let code = 16*(v(code4)[index] gt half) + 8*(v(code3)[index] gt half)
-  let code = code + 4*(v(code2)[index] gt half) + 2*(v(code1)[index] gt half)
-  let code = code + (v(code0)[index] gt half)
-  let isvalid = v(valid)[index] gt half
-  if isvalid = 0
-    let code = -99
-  end
-  let error = abs(code - ideal)
-  if error gt worst
-    let worst = error
-  end
-  let dvmv = dv*1000
-  echo "conversion $&k input $&dvmv mV code $&code expected $&ideal"
-  let k = k + 1
-end
-echo "code_error = $&worst"
+let starts    = tfirst + vector(5)*period
+let code_read = period + 100n
+source $ROOT/benches/measure/code_error.ctl
 .endc
 
 .end

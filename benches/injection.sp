@@ -34,9 +34,8 @@ VSTEP  vstep 0 0
 * Measurement
 * -----------------------------------------------------------------------------
 
-* The clamp step is the differential left on CMPP-CMPN once the clamp has
-* opened and before PIXRST moves the column. The HOLD step is the change
-* between just before HOLD opens and just before the first DAC update.
+* Conversions 1 to 3 are measured, and the mid-scale one gives the
+* comparator node gain.
 .control
 set num_threads=1
 save v(col) v(xdut.cmpp) v(xdut.cmpn)
@@ -44,39 +43,12 @@ let tstep  = 0.1n
 let period = 200n
 
 run
-let tend = time[length(time) - 1]
-if tend < tfirst + 3*period + 99n
-  echo "transient ended early at $&tend s"
-  quit 1
-end
+let run_end = tfirst + 3*period + 99n
+source $ROOT/benches/measure/early_end.ctl
 linearize v(col) v(xdut.cmpp) v(xdut.cmpn)
-let diff  = v(xdut.cmpp) - v(xdut.cmpn)
-let steps = vector(6)*0
-let k = 1
-while k le 3
-  let t0 = tfirst + k*period
-  let vsig  = v(col)[floor((t0 + 19.5n)/tstep + 0.5)]
-  let vrst  = v(col)[floor((t0 + 89.5n)/tstep + 0.5)]
-  let dv    = vrst - vsig
-  let clamped  = diff[floor((t0 + 29n)/tstep + 0.5)]
-  let released = diff[floor((t0 + 38n)/tstep + 0.5)]
-  let held     = diff[floor((t0 + 89.5n)/tstep + 0.5)]
-  let frozen   = diff[floor((t0 + 99n)/tstep + 0.5)]
-  let steps[2*k-2] = released - clamped
-  let steps[2*k-1] = frozen - held
-  if k eq 2
-    let gain = (held - released) / dv
-  end
-  let dvmv     = dv*1000
-  let clampmv  = (released - clamped)*1000
-  let holdmv   = (frozen - held)*1000
-  echo "input $&dvmv mV clamp step $&clampmv mV hold step $&holdmv mV"
-  let k = k + 1
-end
-let lsb   = 2m*gain
-let worst = maximum(abs(steps)) / lsb
-echo "comparator node gain $&gain per input volt"
-echo "residual_lsb = $&worst"
+let starts          = tfirst + (vector(3) + 1)*period
+let gain_conversion = 1
+source $ROOT/benches/measure/injection_residual.ctl
 .endc
 
 .end

@@ -81,12 +81,9 @@ VSTEP  vstep 0 0
 * Measurement
 * -----------------------------------------------------------------------------
 
-* Active power counts the supply, the reference and the bias current drawn at
-* the supply voltage, averaged over the first conversion. The power-down
-* current is the sum of the same three currents from 385 to 485 ns after
-* PWR_ON falls. Its split takes the logic from the drain current of the IP's
-* header, the always-on cells from the bench copy, and the analog blocks with
-* the clock buffer as the rest of the supply plus the reference.
+* Active power is averaged over the first conversion. The power-down
+* current is the sum of the supply, reference and bias currents from 385 to
+* 485 ns after PWR_ON falls.
 .control
 set num_threads=1
 save i(vdd) i(vrefsrc) i(vibias) i(valways) v(vref_source) v(col)
@@ -96,86 +93,19 @@ save v(xdut.xseq.logic_supply)
 let tstep  = 0.1n
 let period = 200n
 run
-let tend = time[length(time) - 1]
-if tend < trunend - 1n
-  echo "transient ended early at $&tend s"
-  quit 1
-end
+let run_end = trunend - 1n
+source $ROOT/benches/measure/early_end.ctl
 linearize i(vdd) i(vrefsrc) i(vibias) i(valways) v(vref_source) v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(xdut.xseq.logic_supply) @n.xdut.xseq.xsupply.xmhead.nsg13_lv_pmos[ide] @n.xalways.xmhead.nsg13_lv_pmos[ide]
-let supply    = -i(vdd)
-let reference = -i(vrefsrc)
-let bias      = i(vibias)
-let header    = @n.xdut.xseq.xsupply.xmhead.nsg13_lv_pmos[ide]
-let copy      = -i(valways) - @n.xalways.xmhead.nsg13_lv_pmos[ide]
-
-* active power
-let total     = supply*vdd_level + reference*v(vref_source) + bias*vdd_level
-let first     = floor(tconvert/tstep + 0.5)
-let last      = floor((tconvert + period)/tstep + 0.5)
-let active_uw = mean(total[first,last])*1e6
-let supply_ua = mean(supply[first,last])*1e6
-let logic_ua  = mean(header[first,last])*1e6
-let lowest    = vecmin(v(xdut.xseq.logic_supply)[first,last])
-echo "active supply current $&supply_ua uA, of which the logic header $&logic_ua uA"
-echo "lowest logic supply $&lowest V"
-echo "active_uw = $&active_uw"
-
-* power-down branches
-let first        = floor((tpowerdown + 385n)/tstep + 0.5)
-let last         = floor((tpowerdown + 485n)/tstep + 0.5)
-let idle         = abs(supply) + abs(reference) + abs(bias)
-let powerdown_ua = mean(idle[first,last])*1e6
-let logic_na     = mean(header[first,last])*1e9
-let always_na    = mean(copy[first,last])*1e9
-let rest         = supply + reference
-let analog_na    = mean(rest[first,last])*1e9 - logic_na - always_na
-let ibias_na     = mean(bias[first,last])*1e9
-let first        = floor((tpowerdown + 285n)/tstep + 0.5)
-let last         = floor((tpowerdown + 385n)/tstep + 0.5)
-let earlier_ua   = mean(idle[first,last])*1e6
-echo "power-down current $&earlier_ua uA from 285 to 385 ns"
-echo "powerdown_ua = $&powerdown_ua"
-echo "powerdown_logic_na = $&logic_na"
-echo "powerdown_always_on_na = $&always_na"
-echo "powerdown_analog_na = $&analog_na"
-echo "powerdown_ibias_na = $&ibias_na"
+let logic_header  = @n.xdut.xseq.xsupply.xmhead.nsg13_lv_pmos[ide]
+let always_header = @n.xalways.xmhead.nsg13_lv_pmos[ide]
+source $ROOT/benches/measure/power_averages.ctl
 
 * conversions against their ideal codes
-let half  = vdd_level / 2
-let worst = 0
-let k = 0
-while k lt 2
-  let t0 = tconvert
-  if k = 1
-    let t0 = twoken
-  end
-  let vsig  = v(col)[floor((t0 + 19.5n)/tstep + 0.5)]
-  let vrst  = v(col)[floor((t0 + 89.5n)/tstep + 0.5)]
-  let dv    = vrst - vsig
-  let ideal = floor(dv/2m)
-  if ideal lt 0
-    let ideal = 0
-  end
-  if ideal gt 31
-    let ideal = 31
-  end
-  let index = floor((t0 + period + 20n)/tstep + 0.5)
-  let code = 16*(v(code4)[index] gt half) + 8*(v(code3)[index] gt half)
-  let code = code + 4*(v(code2)[index] gt half) + 2*(v(code1)[index] gt half)
-  let code = code + (v(code0)[index] gt half)
-  let isvalid = v(valid)[index] gt half
-  if isvalid = 0
-    let code = -99
-  end
-  let error = abs(code - ideal)
-  if error gt worst
-    let worst = error
-  end
-  let dvmv = dv*1000
-  echo "conversion $&k input $&dvmv mV code $&code expected $&ideal"
-  let k = k + 1
-end
-echo "code_error = $&worst"
+let starts    = vector(2)
+let starts[0] = tconvert
+let starts[1] = twoken
+let code_read = period + 20n
+source $ROOT/benches/measure/code_error.ctl
 .endc
 
 .end

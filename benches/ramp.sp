@@ -48,59 +48,15 @@ let tstep  = 0.1n
 let period = 200n
 
 run
-let tend = time[length(time) - 1]
-if tend < rampstart + conversions*200n + 100n
-  echo "transient ended early at $&tend s"
-  quit 1
-end
+let run_end = rampstart + conversions*200n + 100n
+source $ROOT/benches/measure/early_end.ctl
 linearize v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-let half     = vdd_level / 2
-let seen     = vector(32)*0
-let previous = -1
-let lastdv = -1
-let spread = 0
-let reversals = 0
-let k = 0
-while k lt conversions
-  let t0    = rampstart + k*period
-  let vsig  = v(col)[floor((t0 + 19.5n)/tstep + 0.5)]
-  let vrst  = v(col)[floor((t0 + 89.5n)/tstep + 0.5)]
-  let dvmv  = (vrst - vsig)*1000
-  let index = floor((t0 + period + 100n)/tstep + 0.5)
-  let code = 16*(v(code4)[index] gt half) + 8*(v(code3)[index] gt half)
-  let code = code + 4*(v(code2)[index] gt half) + 2*(v(code1)[index] gt half)
-  let code = code + (v(code0)[index] gt half)
-  if (v(valid)[index] gt half) eq 0
-    let code = -1
-  end
-  if code ge 0
-    let seen[code] = 1
-  end
-  if code lt previous
-    let reversals = reversals + 1
-  end
-  let previous = code
-  if k gt 0
-    let deviation = abs(dvmv - lastdv - 1)*100
-    if deviation gt spread
-      let spread = deviation
-    end
-  end
-  let lastdv = dvmv
-  echo "conversion $&k input $&dvmv mV code $&code"
-  let k = k + 1
-end
-let missing = 0
-let c = 8
-while c le 23
-  if seen[c] = 0
-    let missing = missing + 1
-  end
-  let c = c + 1
-end
-echo "missing_codes = $&missing"
-echo "reversals = $&reversals"
-echo "step_spread_pct = $&spread"
+let starts       = rampstart + vector(conversions)*period
+let code_read    = period + 100n
+let step_mv      = 1
+let lowest_code  = 8
+let highest_code = 23
+source $ROOT/benches/measure/ramp_codes.ctl
 .endc
 
 .end

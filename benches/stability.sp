@@ -136,11 +136,10 @@ XWC2GN   xcmfb.c2_gate_n    0   cparasitic c=20f
 * Measurement
 * -----------------------------------------------------------------------------
 
-* Loop gain from the voltage and current injections, Tv = -vL/vR and
-* Ti = iL/iR, combined as T = (Tv*Ti - 1)/(Tv + Ti + 2). The margin is
-* taken at the first unity crossing, since feedthrough lifts the return
-* ratio again above a few GHz. States 0 and 1 are AZ, 2 and 3 are AMP,
-* each with PH1 and then PH2 closed, since C2 loads the outputs only in PH2.
+* Return ratios from the voltage and current injections, Tv = -vL/vR and
+* Ti = iL/iR, go to benches/measure/phase_margin.ctl. States 0 and 1 are AZ,
+* 2 and 3 are AMP, each with PH1 and then PH2 closed, since C2 loads the
+* outputs only in PH2.
 * The differential and common-mode probes are driven in the same run, since
 * the balanced circuit keeps the two modes apart.
 .control
@@ -188,30 +187,20 @@ while n lt 4
   let ti_dm = il_dm/(1 - il_dm)
   let ti_cm = i(vprobec)/(1 - i(vprobec))
 
-  * loop gains and margins
+  * loop margins
   let tv = {$voltage_plot}.tv_dm
-  let loop_dm = (tv*ti_dm - 1)/(tv + ti_dm + 2)
+  let ti = ti_dm
+  source $ROOT/benches/measure/phase_margin.ctl
+  let margins_dm[n] = margin_deg
+  let a  = margin_deg
+  let b  = unity_hz/1e6
+  let a0 = start_db
   let tv = {$voltage_plot}.tv_cm
-  let loop_cm = (tv*ti_cm - 1)/(tv + ti_cm + 2)
-  let mag_dm = db(loop_dm)
-  let mag_cm = db(loop_cm)
-  let phase_dm = 180/pi*cph(loop_dm)
-  let phase_cm = 180/pi*cph(loop_cm)
-  if (mag_dm[0] le 0) or (mag_cm[0] le 0)
-    echo "loop gain below unity at the sweep start, state $&n"
-    quit 1
-  end
-  meas ac ugf_dm when mag_dm=0 fall=1
-  meas ac ph_dm find phase_dm when mag_dm=0 fall=1
-  meas ac ugf_cm when mag_cm=0 fall=1
-  meas ac ph_cm find phase_cm when mag_cm=0 fall=1
-  let margins_dm[n] = 180 + ph_dm
-  let margins_cm[n] = 180 + ph_cm
-  let a = margins_dm[n]
-  let b = ugf_dm/1e6
-  let c = margins_cm[n]
-  let d = ugf_cm/1e6
-  let a0 = mag_dm[0]
+  let ti = ti_cm
+  source $ROOT/benches/measure/phase_margin.ctl
+  let margins_cm[n] = margin_deg
+  let c = margin_deg
+  let d = unity_hz/1e6
   let e = {$voltage_plot}.ota_unity/1e6
   echo "state $&n: differential $&a deg at $&b MHz (T0 $&a0 dB), common mode $&c deg at $&d MHz, OTA unity gain $&e MHz"
 
@@ -236,27 +225,17 @@ while n lt 4
   alterparam ibuf = 0
 
   let tv = {$buffer_plot}.tv_vcm
-  let loop_vcm = (tv*ti_vcm - 1)/(tv + ti_vcm + 2)
+  let ti = ti_vcm
+  source $ROOT/benches/measure/phase_margin.ctl
+  let margins_vcm[n] = margin_deg
+  let a = margin_deg
+  let b = unity_hz/1e6
   let tv = {$buffer_plot}.tv_vcmc
-  let loop_vcmc = (tv*ti_vcmc - 1)/(tv + ti_vcmc + 2)
-  let mag_vcm = db(loop_vcm)
-  let mag_vcmc = db(loop_vcmc)
-  let phase_vcm = 180/pi*cph(loop_vcm)
-  let phase_vcmc = 180/pi*cph(loop_vcmc)
-  if (mag_vcm[0] le 0) or (mag_vcmc[0] le 0)
-    echo "buffer loop gain below unity at the sweep start, state $&n"
-    quit 1
-  end
-  meas ac ugf_vcm when mag_vcm=0 fall=1
-  meas ac ph_vcm find phase_vcm when mag_vcm=0 fall=1
-  meas ac ugf_vcmc when mag_vcmc=0 fall=1
-  meas ac ph_vcmc find phase_vcmc when mag_vcmc=0 fall=1
-  let margins_vcm[n] = 180 + ph_vcm
-  let margins_vcmc[n] = 180 + ph_vcmc
-  let a = margins_vcm[n]
-  let b = ugf_vcm/1e6
-  let c = margins_vcmc[n]
-  let d = ugf_vcmc/1e6
+  let ti = ti_vcmc
+  source $ROOT/benches/measure/phase_margin.ctl
+  let margins_vcmc[n] = margin_deg
+  let c = margin_deg
+  let d = unity_hz/1e6
   echo "state $&n: VCM buffer $&a deg at $&b MHz, VCMC buffer $&c deg at $&d MHz"
   let n = n + 1
 end

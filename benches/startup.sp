@@ -87,70 +87,17 @@ XCOMPL   vdd 0 cmpp_low cmpn_low 0 comp_low comp_n_low       torcol_comp
 * Measurement
 * -----------------------------------------------------------------------------
 
-* The common mode is sampled 5 ns into every 10 ns slot of the clock, clear
-* of the sub-ns kicks at the switch edges. The final level is the mean of
-* the samples in the last CMFB period, and the settling time runs from
-* PWR_ON to the first sample after the last one that lies 5 mV or more
-* from it.
+* The settling time of each core runs from PWR_ON, and the figure is the
+* later of the two.
 .control
 set num_threads=1
 save v(xcdsh.out_p) v(xcdsh.out_n) v(xcdsl.out_p) v(xcdsl.out_n)
 run
-let tend = time[length(time) - 1]
-if tend < stop_time - 1n
-  echo "transient ended early at $&tend s"
-  quit 1
-end
+let run_end = stop_time - 1n
+source $ROOT/benches/measure/early_end.ctl
 linearize v(xcdsh.out_p) v(xcdsh.out_n) v(xcdsl.out_p) v(xcdsl.out_n)
-let tstep   = 0.1n
-let cm_high = (v(xcdsh.out_p) + v(xcdsh.out_n))/2
-let cm_low  = (v(xcdsl.out_p) + v(xcdsl.out_n))/2
-let start_high = cm_high[0]
-let start_low  = cm_low[0]
-if (start_high lt 0.9*vdd_level) or (start_low gt 0.1*vdd_level)
-  echo "presets did not take, common modes $&start_high V and $&start_low V"
-  quit 1
-end
-
-let samples = floor((stop_time - power_time - 5n)/10n)
-let times  = vector(samples)
-let high   = vector(samples)
-let low    = vector(samples)
-let k = 0
-while k lt samples
-  let times[k] = power_time + 5n + k*10n
-  let index = floor(times[k]/tstep + 0.5)
-  let high[k] = cm_high[index]
-  let low[k]  = cm_low[index]
-  let k = k + 1
-end
-let final_high = mean(high[samples-4,samples-1])
-let final_low  = mean(low[samples-4,samples-1])
-
-let settled_high = times[0]
-let settled_low  = times[0]
-let k = 0
-while k lt samples - 1
-  if abs(high[k] - final_high) ge 5m
-    let settled_high = times[k+1]
-  end
-  if abs(low[k] - final_low) ge 5m
-    let settled_low = times[k+1]
-  end
-  let k = k + 1
-end
-let settle_high = (settled_high - power_time)*1e9
-let settle_low  = (settled_low - power_time)*1e9
-let fh = final_high*1000
-let fl = final_low*1000
-echo "preset high settles at $&settle_high ns to $&fh mV"
-echo "preset low settles at $&settle_low ns to $&fl mV"
-if settle_high gt settle_low
-  let settle_ns = settle_high
-else
-  let settle_ns = settle_low
-end
-echo "settle_ns = $&settle_ns"
+let tstep = 0.1n
+source $ROOT/benches/measure/common_mode_settling.ctl
 .endc
 
 .end

@@ -125,11 +125,8 @@ run
 
 * The post script reads the flattened devices and the node voltages, so both
 * are written only from a run that reached its stop time.
-let last = time[length(time) - 1]
-if last lt stop_time - 1p
-  echo "run ended early at $&last s"
-  quit 1
-end
+let run_end = stop_time - 1p
+source $ROOT/benches/measure/early_end.ctl
 listing e > devices.txt
 write switches.raw
 
@@ -142,30 +139,11 @@ write switches.raw
 * averages are plain means over index ranges.
 linearize i(vazp) i(vazn) i(vholdp) i(vholdn) i(vrvcmp) i(vrvcmn) i(vrvbnp) i(vrvbnn) i(vtoutp) i(vtoutn) i(vtcmfbp) i(vtcmfbn) i(vcolumn)
 let tstep = 20p
-define worse(s, p) s + (p - s) * (p gt s)
-let ron = 0
-foreach branch vazp vazn vholdp vholdn vrvcmp vrvcmn vrvbnp vrvbnn vtoutp vtoutn vtcmfbp vtcmfbn vcolumn
-  let wave = i($branch)
-  let worst = 0
-  let level = 0
-  while level lt 20
-    if level lt 10
-      let start = 80n + level*12n + 7n
-    else
-      let start = 220n + (level - 10)*12n + 7n
-    end
-    let first = floor(start/tstep + 0.5)
-    let final = floor((start + 4.5n)/tstep + 0.5)
-    let current = mean(wave[first,final])
-    let worst = worse(worst, 0.01/abs(current))
-    let level = level + 1
-  end
-  let worst_kohm = worst/1e3
-  echo "$branch worst $&worst_kohm kOhm"
-  let ron = worse(ron, worst)
-end
-let ron_kohm = ron/1e3
-print ron_kohm
+let drop  = 10m
+set branches = ( vazp vazn vholdp vholdn vrvcmp vrvcmn vrvbnp vrvbnn vtoutp vtoutn vtcmfbp vtcmfbn vcolumn )
+compose level_starts values 87n 99n 111n 123n 135n 147n 159n 171n 183n 195n
++                           227n 239n 251n 263n 275n 287n 299n 311n 323n 335n
+source $ROOT/benches/measure/on_resistance.ctl
 .endc
 
 .end

@@ -60,37 +60,13 @@ set num_threads=1
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let tstep = 0.1n
 run
-let tend = time[length(time) - 1]
-if tend < tfirst + 3*test_period + 220n
-  echo "transient ended early at $&tend s"
-  quit 1
-end
+let run_end = tfirst + 3*test_period + 220n
+source $ROOT/benches/measure/early_end.ctl
 linearize v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-let half  = vdd_level / 2
-let worst = 0
-let reference = 0
-let j = 0
-while j lt 4
-  let index = floor((tfirst + j*test_period + 220n)/tstep + 0.5)
-  let code = 16*(v(code4)[index] gt half) + 8*(v(code3)[index] gt half)
-  let code = code + 4*(v(code2)[index] gt half) + 2*(v(code1)[index] gt half)
-  let code = code + (v(code0)[index] gt half)
-  let isvalid = v(valid)[index] gt half
-  if j eq 0
-    let reference = code
-  end
-  let expected = reference + 8*j
-  let error = abs(code - expected)
-  if isvalid eq 0
-    let error = 99
-  end
-  if error gt worst
-    let worst = error
-  end
-  echo "test step $&j code $&code expected $&expected"
-  let j = j + 1
-end
-echo "step_error = $&worst"
+let starts         = tfirst + vector(4)*test_period
+let code_read      = 220n
+let codes_per_step = 8
+source $ROOT/benches/measure/step_error.ctl
 .endc
 
 .end

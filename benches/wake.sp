@@ -89,73 +89,22 @@ VSTEP  vstep 0 0
 * -----------------------------------------------------------------------------
 
 * The steady code of each wake is that of its first conversion starting 1 us
-* or more after PWR_ON. wake_ns is the start, after PWR_ON, of the first
-* conversion over all wakes that follows the latest wrong one.
+* or more after PWR_ON.
 .control
 set num_threads=1
 save v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-let tstep      = 0.1n
-let period     = 200n
-let half       = vdd_level / 2
-let latest_bad = -1
+let tstep  = 0.1n
+let period = 200n
 compose wakeat  values 20n 1620n 3230n 4880n 6590n
 compose offsets values 600n 0n 50n 100n 150n
 compose firsts  values 870n 1870n 3530n 5230n 6990n
 compose steadys values 1070n 2670n 4330n 6030n 7590n
 run
-let tend = time[length(time) - 1]
-if tend < 7.81e-6
-  echo "transient ended early at $&tend s"
-  quit 1
-end
+let run_end = 7.81e-6
+source $ROOT/benches/measure/early_end.ctl
 linearize v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-
-let r = 0
-while r lt 5
-  let steady_start = steadys[r]
-  let index = floor((steady_start + period + 20n)/tstep + 0.5)
-  let steady = 16*(v(code4)[index] gt half) + 8*(v(code3)[index] gt half)
-  let steady = steady + 4*(v(code2)[index] gt half) + 2*(v(code1)[index] gt half)
-  let steady = steady + (v(code0)[index] gt half)
-  let offsetns = offsets[r]*1e9
-  echo "clock offset $&offsetns ns steady code $&steady"
-
-  let start = firsts[r]
-  while start lt steady_start + period/2
-    let index = floor((start + period + 20n)/tstep + 0.5)
-    let code = 16*(v(code4)[index] gt half) + 8*(v(code3)[index] gt half)
-    let code = code + 4*(v(code2)[index] gt half) + 2*(v(code1)[index] gt half)
-    let code = code + (v(code0)[index] gt half)
-    let isvalid = v(valid)[index] gt half
-    let vsig = v(col)[floor((start + 19.5n)/tstep + 0.5)]
-    let vrst = v(col)[floor((start + 89.5n)/tstep + 0.5)]
-    let dvmv = (vrst - vsig)*1000
-    let startns = (start - wakeat[r])*1e9
-    echo "  conversion at $&startns ns code $&code valid $&isvalid input $&dvmv mV"
-    if (code ne steady) or (isvalid eq 0)
-      if start - wakeat[r] gt latest_bad
-        let latest_bad = start - wakeat[r]
-      end
-    end
-    let start = start + period
-  end
-  let r = r + 1
-end
-
-let wake = 1
-let r = 0
-while r lt 5
-  let start = firsts[r] - wakeat[r]
-  while start le latest_bad
-    let start = start + period
-  end
-  if start lt wake
-    let wake = start
-  end
-  let r = r + 1
-end
-let wakens = wake*1e9
-echo "wake_ns = $&wakens"
+let code_read = period + 20n
+source $ROOT/benches/measure/wake_time.ctl
 .endc
 
 .end

@@ -969,3 +969,46 @@ at 1, the run took 97 s of CPU against 169 s, but the first column step
 moved from 12.10 to 11.88 mV and its code from 6 to 5, and the fourth moved
 by 0.11 mV. The ramp row judges steps to 0.05 mV, so the option was not
 kept, and the aim of 10 s a conversion is not met.
+
+29. Model block runs
+====================
+
+The model bench takes its parameters from one run of the extracted core
+with the bias, the DAC and the comparator (``model/torcol_blocks.sp``). Three
+readings failed on the first runs at typical and were changed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The DAC bit steps read 69.0, 35.3, 16.8, 9.3 and 3.75 mV on the
+       held comparator node, so bit 0 looked 15% light and bit 1 7% heavy
+     - Every CMFB phase pulse kicks the held node by about 0.6 mV, PH1 up
+       and PH2 down, and each bit edge fell in the window of one pulse.
+       Solving the five steps for a unit and two kicks gives 4.35 mV and
+       plus and minus 0.6 mV
+     - The phases stay paused from HOLD opening through the DAC steps. The
+       steps then read 69.65, 34.82, 17.41, 8.705 and 4.353 mV, binary
+       within 0.1%
+   * - The wake reading never settled within 2 mV before the conversions
+     - The CMFB switching kicks VBN by up to 13 mV for a fraction of a
+       nanosecond at each phase edge, and VCMC creeps by 2 mV for 300 ns
+     - The bias nodes VBN, VBNC, VBP and VBPC are read in the middle of
+       each 10 ns clock slot and must stay within 1% of their final level.
+       VCMC and VCM set only common-mode levels and are not read. The wake
+       reads 180, 250 and 210 ns at typical, slow and fast
+   * - The model gave code 1 for a 1.875 mV step, one LSB high every
+       eighth step of the ramp
+     - The model sampled the input and restarted the amplifier in two
+       processes on the same AZ edge, and in one order the amplifier moved
+       towards the previous conversion's difference for the 10 ns before
+       the clamp opened
+     - One process takes the sample and the amplifier's target, so the order
+       cannot matter
+
+The 0.6 mV kicks of the phase pulses also reach the held node in every
+conversion, since the phases run on through the SAR cycles. They alternate
+in sign, and every conversion starts on PH1, so each decision sees the same
+kick in every conversion. The model leaves them out.

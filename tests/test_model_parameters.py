@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+# =============================================================================
+# test_model_parameters.py  Known answers and bad inputs for the model figures
+# =============================================================================
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import checks
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa: E402
+                               conversion_levels, conversions, dnl,
+                               gain_division_offset, read_record, time_constant,
+                               wake_time)
+
+NAMES = ["v(col)", "v(cmpp)", "v(cmpn)", "v(xcds.out_p)", "v(xcds.out_n)",
+         "v(vbn)", "v(vbp)"]
+GRID = 0.1e-9
+
+# -----------------------------------------------------------------------------
+# Synthetic block record
+# -----------------------------------------------------------------------------
+# Two conversions at 100 and 300 ns with column steps of 8 and 56 mV at
+# 45 ns into each. The OTA output follows GAIN 3.9 with a 6 ns time
+# constant, the node DIVISION 0.6 of it plus 2 mV of offset once HOLD opens
+# at 90 ns. Five DAC steps of -16, -8, -4, -2 and -1 units of 4.68 mV
+# follow at 110 ns and every 20 ns after in the second conversion. The bias
+# nodes rise with a 20 ns time constant from 10 ns.
+
+GAIN, DIVISION, OFFSET, TAU = 3.9, 0.6, 2e-3, 6e-9
+UNIT = 4.68e-3
+STEPS = [-16 * UNIT, -8 * UNIT, -4 * UNIT, -2 * UNIT, -1 * UNIT]
+STARTS = (100e-9, 300e-9)
+LEVELS = (8e-3, 56e-3)
+BIAS_TAU = 20e-9
+
+
+def output_at(t):
+    for start, level in zip(STARTS, LEVELS):
+        if start + 20e-9 <= t < start + 200e-9:
+            step = start + 45e-9
+            if t < step:
+                return 0.0
+            settled = min(t, start + 90e-9)
+            return GAIN * level * (1 - math.exp(-(settled - step) / TAU))
+    return 0.0
+
+
+def node_at(t):
+    for index, (start, level) in enumerate(zip(STARTS, LEVELS)):
+        if start + 90e-9 <= t < start + (200e-9 if index == 0 else 300e-9):
+            node = DIVISION * output_at(start + 89.99e-9) + OFFSET
+            if index == 1:
+                for bit, step in enumerate(STEPS):
+                    if t >= start + 110e-9 + 20e-9 * bit:
+                        node += step
+            return node
+        if start + 30e-9 <= t < start + 90e-9:
+            return DIVISION * output_at(t)
+    return 0.0
+
+
+def column_at(t):
+    for start, level in zip(STARTS, LEVELS):
+        if start + 45e-9 <= t < start + 95e-9:
+            return 0.5 + level
+    return 0.5
+
+
+def bias_at(t, final):
+    return 0.0 if t < 10e-9 else final * (1 - math.exp(-(t - 10e-9) / BIAS_TAU))
+
+
+def write_record(path, stop=520e-9, names=NAMES, garble=False):
+    samples = int(round(stop / GRID)) + 1
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *names]) + "\n")
+        for k in range(samples):
+            t = k * GRID
+            out = output_at(t)
+            node = node_at(t)
+            values = {"v(col)": column_at(t), "v(cmpp)": 0.3 + node / 2,
+                      "v(cmpn)": 0.3 - node / 2, "v(xcds.out_p)": 0.6 + out / 2,
+                      "v(xcds.out_n)": 0.6 - out / 2, "v(vbn)": bias_at(t, 0.43),
+                      "v(vbp)": 1.2 - bias_at(t, 0.55)}
+            row = [f"{t:.6e}"] + [f"{values[name]:.9e}" for name in names]
+            if garble and k == samples // 2:
+                row[1] = "nan?"
+            handle.write(" ".join(row) + "\n")
+
+
+def record(folder, **options):
+    path = os.path.join(folder, "blocks.txt")
+    write_record(path, **options)
+    return read_record(path, NAMES)
+
+
+def near(value, expected, tolerance, what):
+    assert abs(value - expected) <= tolerance, f"{what} {value:.6g}, expected {expected:.6g}"
+
+
+def raises(call, what):
+    try:
+        call()
+    except RecordError:
+        return
+    raise AssertionError(f"{what} was accepted")
+
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+
+def check_gain_division_offset():
+    with tempfile.TemporaryDirectory() as folder:
+        data = record(folder)
+        low = conversion_levels(data, STARTS[0])
+        high = conversion_levels(data, STARTS[1])
+        gain, division, offset = gain_division_offset(low, high)
+        near(gain, GAIN, 0.01, "gain")
+        near(division, DIVISION, 0.002, "division")
+        near(offset, OFFSET, 0.05e-3, "offset")
+        swapped = gain_division_offset(high, low)
+        near(swapped[0], GAIN, 0.01, "gain with the conversions swapped")
+        near(swapped[2], OFFSET, 0.05e-3, "offset with the conversions swapped")
+
+
+def check_equal_steps_fail():
+    raises(lambda: gain_division_offset((0.01, 0.04, 0.02), (0.0105, 0.05, 0.03)),
+           "two column steps 0.5 mV apart")
+
+
+def check_time_constant():
+    with tempfile.TemporaryDirectory() as folder:
+        data = record(folder)
+        output = [p - n for p, n in zip(data["v(xcds.out_p)"], data["v(xcds.out_n)"])]
+        step = STARTS[1] + 45e-9
+        near(time_constant(data["time"], output, step, STARTS[1] + 89.5e-9), TAU, 0.1e-9,
+             "time constant of a rising step")
+        falling = [-value for value in output]
+        near(time_constant(data["time"], falling, step, STARTS[1] + 89.5e-9), TAU, 0.1e-9,
+             "time constant of a falling step")
+        raises(lambda: time_constant(data["time"], [0.0] * len(output), step,
+                                     STARTS[1] + 89.5e-9), "a flat output")
+
+
+def check_time_constant_doubled():
+    times = [k * GRID for k in range(2000)]
+    values = [0.0 if t < 50e-9 else 1 - math.exp(-(t - 50e-9) / 12e-9) for t in times]
+    near(time_constant(times, values, 50e-9, 199e-9), 12e-9, 0.1e-9, "a 12 ns time constant")
+
+
+def check_bit_steps():
+    with tempfile.TemporaryDirectory() as folder:
+        data = record(folder)
+        found = bit_steps(data, [STARTS[1] + 110e-9 + 20e-9 * bit for bit in range(5)])
+        for bit, (value, expected) in enumerate(zip(found, STEPS)):
+            near(value, expected, 1e-6, f"step of bit {4 - bit}")
+
+
+def check_wake():
+    with tempfile.TemporaryDirectory() as folder:
+        data = record(folder)
+        expected = BIAS_TAU * math.log(100)
+        near(wake_time(data, ["v(vbn)", "v(vbp)"], 10e-9, 90e-9 + 200e-9, 0.01), expected,
+             10e-9, "wake of both bias nodes, read once a clock slot")
+        raises(lambda: wake_time(data, ["v(vbn)"], 10e-9, 70e-9, 0.01),
+               "a reading before the bias settled")
+
+
+def check_record_faults():
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "blocks.txt")
+        write_record(path, names=NAMES[:-1])
+        raises(lambda: read_record(path, NAMES), "a record without v(vbp)")
+        write_record(path, garble=True)
+        raises(lambda: read_record(path, NAMES), "a garbled record")
+        raises(lambda: read_record(os.path.join(folder, "absent.txt"), NAMES),
+               "a missing record")
+        data = record(folder, stop=200e-9)
+        raises(lambda: conversion_levels(data, STARTS[1]), "a record cut short")
+
+
+# -----------------------------------------------------------------------------
+# Transfer figures
+# -----------------------------------------------------------------------------
+
+def ideal_codes(per_code):
+    return [k // per_code for k in range(32 * per_code)]
+
+
+def check_dnl():
+    near(dnl(ideal_codes(8), 8), 0.0, 1e-12, "dnl of an ideal ramp")
+    codes = ideal_codes(8)
+    for k in range(120, 128):
+        codes[k] = 16
+    near(dnl(codes, 8), 1.0, 1e-12, "dnl with code 15 missing")
+    codes = ideal_codes(8)
+    codes[71] = 9
+    near(dnl(codes, 8), 0.125, 1e-12, "dnl with one step moved")
+    raises(lambda: dnl(codes[:-1], 8), "a ramp one step short")
+    codes[5] = -1
+    raises(lambda: dnl(codes, 8), "a ramp with an invalid conversion")
+
+
+def check_code_difference():
+    assert code_difference([3, 5, 7], [3, 4, 7]) == 1
+    assert code_difference([3, 4, 7], [3, 5, 9]) == 2
+    assert code_difference([3, 5, 9], [3, 4, 7]) == 2
+    assert code_difference([3, -1], [3, 4]) == 32
+    raises(lambda: code_difference([1, 2], [1]), "lists of unequal length")
+    raises(lambda: code_difference([], []), "empty lists")
+
+
+def check_conversion_lines():
+    text = ("conversion 0 input 16.0683 mV code 8\nnoise\n"
+            "conversion 1 input 17.0719 mV code 8\n")
+    assert conversions(text) == [(16.0683, 8), (17.0719, 8)]
+    raises(lambda: conversions("conversion 0 input 16.1 mV code eight\n"), "a garbled code")
+    raises(lambda: conversions("conversion 1 input 16.1 mV code 8\n"), "a missing conversion")
+    raises(lambda: conversions("no results\n"), "a log without conversions")
+
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+# The model with ideal parameters gives floor(dv / 2 mV). With one unit
+# missing from the MSB, code 15 vanishes, and a DAC of swapped sign gives
+# no valid transfer.
+
+SOURCES = ["rtl/torcol_sar.sv", "model/torcol_channel.sv", "model/torcol_model_bench.sv"]
+
+
+def model_run(folder, inputs, parameters):
+    listing = os.path.join(folder, "inputs.txt")
+    with open(listing, "w") as handle:
+        handle.write("".join(f"{level:.4f}\n" for level in inputs))
+    compiled = os.path.join(folder, "model.vvp")
+    command = ["iverilog", "-g2012", "-o", compiled]
+    command += [f"-Ptorcol_model_bench.{name}={value}" for name, value in parameters.items()]
+    command += [os.path.join(ROOT, source) for source in SOURCES]
+    subprocess.run(command, check=True)
+    result = subprocess.run(["vvp", "-n", compiled, f"+inputs={listing}"],
+                            capture_output=True, text=True, check=True)
+    return [code for _, code in conversions(result.stdout)]
+
+
+def ramp():
+    return [(k + 0.5) * 0.25 for k in range(256)]
+
+
+def check_model_ideal():
+    with tempfile.TemporaryDirectory() as folder:
+        codes = model_run(folder, ramp(), {})
+        assert codes == [int(level // 2) for level in ramp()], "ideal model transfer"
+        near(dnl(codes, 8), 0.0, 1e-12, "dnl of the ideal model")
+
+
+def check_model_missing_unit():
+    with tempfile.TemporaryDirectory() as folder:
+        codes = model_run(folder, ramp(), {"STEP4": -15 * 4.4e-3})
+        assert 15 not in codes, "code 15 present with an MSB of 15 units"
+        near(dnl(codes, 8), 1.0, 1e-12, "dnl with an MSB of 15 units")
+
+
+def check_model_wake():
+    with tempfile.TemporaryDirectory() as folder:
+        codes = model_run(folder, [31.0, 31.0, 31.0], {"WAKE": 400.0})
+        assert codes == [-1, 15, 15], f"codes {codes} with a 400 ns wake"
+
+
+if __name__ == "__main__":
+    sys.exit(checks.run([
+        ("gain, division and offset", check_gain_division_offset),
+        ("equal column steps fail", check_equal_steps_fail),
+        ("time constant both ways", check_time_constant),
+        ("time constant of 12 ns", check_time_constant_doubled),
+        ("DAC bit steps", check_bit_steps),
+        ("wake time", check_wake),
+        ("missing and garbled records", check_record_faults),
+        ("dnl", check_dnl),
+        ("code difference", check_code_difference),
+        ("conversion lines", check_conversion_lines),
+        ("model ideal transfer", check_model_ideal),
+        ("model with a missing MSB unit", check_model_missing_unit),
+        ("model wake", check_model_wake),
+    ]))
