@@ -92,10 +92,9 @@ BSAMPLE  clamp_sample 0  v={v(cmpp)-v(cmpn)-kc*(v(xcds.xnetwork.held_p)-v(xcds.x
 * Measurement
 * -----------------------------------------------------------------------------
 
-* Each sampled term is the output noise weighted by 1 - cos(2 pi f T), the
-* share of each of two samples T apart that double sampling keeps. After the
-* clamp opens, CMPP moves by kc times the held node, so the clamp sample is
-* the clamped node less kc times the held node.
+* The HOLD, clamp and comparator spectra go to benches/measure/input_noise.ctl.
+* After the clamp opens, CMPP moves by kc times the held node, so the clamp
+* sample is the clamped node less kc times the held node.
 .control
 set num_threads=1
 
@@ -110,18 +109,7 @@ echo "attenuation onto comparator nodes $&kcmeas, gain from column $&gaincol"
 
 * HOLD sample
 noise v(cmpp,cmpn) VPD dec 20 1k 100G
-setplot noise1
-let w = 1 - cos(2*pi*frequency*twindow)
-let s = onoise_spectrum*onoise_spectrum*w
-let n = length(frequency)
-let total = 0
-let k = 1
-while k lt n
-  let total = total + 0.5*(s[k] + s[k-1])*(frequency[k] - frequency[k-1])
-  let k = k + 1
-end
-let holduv = 1e6*sqrt(total)/$gainval
-set holdval = "$&holduv"
+set hold_plot = noise1
 
 * clamp sample
 alterparam clamp = 1
@@ -129,38 +117,16 @@ alterparam kc    = $kcval
 reset
 op
 noise v(clamp_sample) VPD dec 20 1k 100G
-setplot noise3
-let w = 1 - cos(2*pi*frequency*twindow)
-let s = onoise_spectrum*onoise_spectrum*w
-let n = length(frequency)
-let total = 0
-let k = 1
-while k lt n
-  let total = total + 0.5*(s[k] + s[k-1])*(frequency[k] - frequency[k-1])
-  let k = k + 1
-end
-let clampuv = 1e6*sqrt(total)/$gainval
-set clampval = "$&clampuv"
+set clamp_plot = noise3
 
 * comparator, white density over its integration time
 noise v(pair_out) VCIN dec 10 100meg 1G
-setplot noise5
-let density = mean(inoise_spectrum)
-set densityval = "$&density"
+set comparator_plot = noise5
 tran 0.01n 20n
 meas tran latched when v(free_latch)=0.6 rise=1
 meas tran tripped when v(trip)=0.1 rise=1
-let tint   = tripped - latched
-let compv  = $densityval/sqrt(2*tint)
-let compuv = 1e6*compv/$gainval
-let tintns = tint*1e9
-
-let holduv   = $holdval
-let clampuv  = $clampval
-let noise_uv = sqrt(holduv^2 + clampuv^2 + compuv^2)
-echo "estimate from .noise, input-referred uV rms"
-echo "HOLD sample $&holduv, clamp sample $&clampuv, comparator $&compuv over $&tintns ns"
-echo "noise_uv = $&noise_uv"
+let column_gain = $gainval
+source $ROOT/benches/measure/input_noise.ctl
 .endc
 
 .end

@@ -3,6 +3,7 @@
 # test_bench_measures.py    Known answers and bad inputs for the bench measures
 # =============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -394,11 +395,64 @@ def on_resistance_cases():
     ]
 
 
+# -----------------------------------------------------------------------------
+# Input noise
+# -----------------------------------------------------------------------------
+
+TERMS = r"^HOLD sample (\S+), clamp sample (\S+), comparator (\S+) over (\S+) ns$"
+
+
+def input_noise_cases():
+    deck = "input_noise.sp"
+    names = ["noise_uv"]
+    kt = 1.380649e-23 * 300.15
+    hold = 1e6 * math.sqrt(kt / 1e-12 * (1 - math.exp(-1))) / 2
+    clamp = 1e6 * math.sqrt(kt / 4e-12 * (1 - math.exp(-2))) / 2
+    comparator = 1e6 * 2 * math.sqrt(4 * kt * 500) / math.sqrt(2 * 8e-9) / 2
+    total = math.sqrt(hold**2 + clamp**2 + comparator**2)
+
+    def known(edits, order):
+        code, stdout = simulate(deck, edits)
+        assert code == 0, f"exit {code}"
+        found = figures(stdout)
+        assert "noise_uv" in found, "noise_uv not printed"
+        assert abs(found["noise_uv"] - total) <= 0.01, f"noise_uv = {found['noise_uv']}, expected {total:.4f}"
+        rows = lines(stdout, TERMS)
+        assert len(rows) == 1, f"{len(rows)} term lines"
+        for seen, wanted, tolerance in zip(rows[0], order + (comparator, 8), (0.01, 0.01, 1e-3, 1e-6)):
+            assert abs(seen - wanted) <= tolerance, f"terms {rows[0]}, expected {order}"
+
+    swapped = [("set hold_plot = noise1", "set hold_plot = noise3"),
+               ("set clamp_plot = noise3", "set clamp_plot = noise1")]
+    return [
+        ("noise: known terms", lambda: known((), (hold, clamp))),
+        ("noise: samples swapped", lambda: known(swapped, (clamp, hold))),
+        ("noise: comparator edges swapped", lambda: check_fails(
+            deck, names, [("let latched     = 5n", "let latched     = 13n"),
+                          ("let tripped     = 13n", "let tripped     = 5n")], "swapped edges")),
+        ("noise: noiseless HOLD filter", lambda: check_fails(
+            deck, names, [("hold   50k", "hold   50k noisy=0")], "noiseless filter")),
+        ("noise: noiseless divider", lambda: check_fails(
+            deck, names, [("half   1k", "half   1k noisy=0"), ("0      1k", "0      1k noisy=0")],
+            "noiseless divider")),
+        ("noise: missing comparator edge", lambda: check_fails(
+            deck, names, [without("let tripped     = 13n\n")], "missing edge")),
+        ("noise: integrated plot for a spectrum", lambda: check_fails(
+            deck, names, [("set hold_plot = noise1", "set hold_plot = noise2")], "integrated plot")),
+        ("noise: missing clamp plot", lambda: check_fails(
+            deck, names, [without("set clamp_plot = noise3\n")], "missing plot")),
+        ("noise: missing sample interval", lambda: check_fails(
+            deck, names, [without(".csparam twindow = 50n\n")], "missing interval")),
+        ("noise: missing column gain", lambda: check_fails(
+            deck, names, [without("let column_gain = 2\n")], "missing gain")),
+    ]
+
+
 def main():
     cases = (early_end_cases() + code_error_cases() + ramp_codes_cases()
              + injection_residual_cases() + wake_time_cases() + step_error_cases()
              + common_mode_settling_cases() + power_averages_cases()
-             + phase_margin_cases() + on_resistance_cases())
+             + phase_margin_cases() + on_resistance_cases() + input_noise_cases())
     return checks.run(cases)
 
 
