@@ -113,9 +113,12 @@ The commands below are run from the project root.
 |------------------|--------|
 | `make channel`   | Builds the sequencer, runs the convert bench at typical and prints the input, the code and the expected code of each conversion |
 | `make layout`    | Builds `build/gds/torcol_cds.gds` from the layout script |
-| `make check`     | Runs the short tests of the project's measurement scripts |
+| `make check`     | Runs the short tests of the project's measurement scripts, the benches' sourced control files, the flow's report reader and the model's parameter extraction |
 | `make crossings` | Runs the startup, stability, switches and convert benches at the crossings of `crossings/torcol_crossings.toml` (outside CI) |
 | `make test`      | Builds the sequencer, its kit-cell netlist and the layout, runs `make check`, then `signoff run` on every configuration in `signoff/` |
+| `sh rtl/torcol_logic.sh` | Runs the sequencer's self-checking bench and reset test in Icarus, in `build/logic` |
+| `sh flow/torcol_sar_flow.sh` | Takes the sequencer through Yosys and the OpenROAD flow and times it at slow and fast, in `build/flow` |
+| `python3 doc/torcol_plots.py FOLDER LABEL` | Draws the datasheet's model, agreement and wake curves from a sign-off folder such as `build/signoff/torcol` |
 
 `bash .ci/run` installs what it needs, prints `signoff/pending` and calls
 `make test`. `benches/calibrate_hits.py` regenerates the ramp's hit table
@@ -130,9 +133,12 @@ means that everything that failed stands in `signoff/pending`.
 | Tool | Use |
 |---|---|
 | signoff | Sign-off of `signoff/torcol.toml` and `signoff/cds.toml` |
-| ngspice 45 with the d_cosim Icarus plug-in | Benches |
-| Icarus Verilog | Sequencer RTL in the benches |
-| Yosys | Sequencer mapped to sg13g2 standard cells for the power bench |
+| ngspice 45 with the d_cosim Icarus plug-in | Benches and the model's block runs |
+| Icarus Verilog | Sequencer RTL in the benches, the real-number model, the sequencer's bench and reset test |
+| Yosys with read_slang | Sequencer mapped to sg13g2 standard cells for the power bench and for the flow |
+| OpenROAD flow scripts under `$FLOW_HOME` | Floorplan, placement, clock tree and routing of the sequencer on sg13g2_stdcell |
+| OpenSTA | Timing of the routed sequencer at the slow and fast Liberty corners |
 | KLayout Python module | Core layout script and its picture |
 | Magic and netgen, through signoff | Extraction and LVS of the drawn core |
-| IHP SG13G2 kit under `$PDK_ROOT` | Devices, PCells, standard cells and their netlists |
+| matplotlib | Datasheet curves (outside CI) |
+| IHP SG13G2 kit under `$PDK_ROOT` | Devices, PCells, standard cells, Liberty and their netlists |
