@@ -970,6 +970,37 @@ moved from 12.10 to 11.88 mV and its code from 6 to 5, and the fourth moved
 by 0.11 mV. The ramp row judges steps to 0.05 mV, so the option was not
 kept, and the aim of 10 s a conversion is not met.
 
+The comparison was repeated on the convert deck of the clean-clone CI run of
+commit 88306df at typical, one run at a time beside the end of that CI run.
+The table below gives its CPU time and column steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - xtrtol
+     - CPU
+     - Column steps (mV)
+     - code_error
+   * - 1 (as built)
+     - 166 s
+     - 12.100, 25.045, 38.897, 52.938, 70.418
+     - 0
+   * - 2
+     - 130 s
+     - 12.160, 25.196, 38.810, 53.002, 70.613
+     - 1
+   * - 3
+     - 121 s
+     - 12.142, 24.933, 38.804, 52.744, 70.189
+     - 0
+   * - 5
+     - 101 s
+     - 11.713, 25.148, 39.074, 53.063, 70.692
+     - 1
+
+Even at 2 the steps move by up to 0.19 mV and a code moves, so the
+truncation tolerance stays at 1.
+
 29. Model block runs
 ====================
 
@@ -1012,3 +1043,15 @@ The 0.6 mV kicks of the phase pulses also reach the held node in every
 conversion, since the phases run on through the SAR cycles. They alternate
 in sign, and every conversion starts on PH1, so each decision sees the same
 kick in every conversion. The model leaves them out.
+
+30. Sequencer flow constraints
+==============================
+
+The first timing of the routed sequencer met every path at the falling
+edge with room to spare, since a later ``set_output_delay -min`` line
+without ``-add_delay`` had replaced the falling-edge ``-max`` budget of the
+same outputs. Every output budget after the first now carries
+``-add_delay``, and the timing script stops when any port or endpoint is
+left untimed. With the budgets in force the flow bench reads a setup slack
+of 0.746 ns at slow, on the LATCH output with its 2 ns budget, and a hold
+slack of 0.131 ns at fast.

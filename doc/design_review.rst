@@ -204,7 +204,10 @@ second reading of the changed plan by a reviewer who had no part in it.
        step (compared at typical in the design notes), the ramp runs exactly
        32 conversions and the offset bench takes its trips from two
        interleaved binary searches in place of ramps.
-     - The clean-clone CI wall time and the run-time table in the README
+     - The clean-clone CI wall time and the run-time table in the README.
+       Open: with the model, agreement, logic and flow benches the CI run
+       of commit 88306df took 35.7 minutes, and a conversion about 21 s of
+       CPU at typical
    * - R17
      - The drawn core had no locked configuration, and the schematic
        stability bench would lose the core's wire loads once drawn.

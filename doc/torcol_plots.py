@@ -116,11 +116,14 @@ def wake(run, label):
             runs[-1][1].append((float(match.group(1)), float(match.group(2))))
     if not runs:
         sys.exit("torcol_plots.py: no wake runs in the wake log")
+    # Each wake sits a little above the one before, so that equal codes stay apart.
     for number, (offset, points) in enumerate(runs):
         axes.plot([t for t, _ in points], [code + 0.08 * number for _, code in points],
                   marker="o", markersize=3, label=f"clock {offset:.0f} ns late")
     axes.axhline(steady, color="grey", linewidth=0.6, linestyle=":")
     axes.axvline(500, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_ylim(steady - 3, steady + 3)
+    axes.set_yticks(range(int(steady) - 3, int(steady) + 4))
     axes.set_xlabel("Conversion start after PWR_ON (ns)")
     axes.set_ylabel("Code")
     axes.set_title("Wake from power-down, typical", fontsize=9)

@@ -19,13 +19,16 @@ capacitor in its own driver, so no rail above VDD is needed.
 
 The table below gives the figures of the sign-off rows. Each comes from the
 `signoff run` of `signoff/torcol.toml` that `bash .ci/run` started in a clean
-clone of commit a0cdd10 with `../shared` beside it. That run ended in SIGNOFF
-OPEN, with only the rows of `signoff/pending` failing. Later commits change
-only documents. The convert, ramp, tester, injection, offset, noise, power,
-wake and startup benches run on the extracted core (E). The switches bench
-runs the switches and drivers from their schematics (S), and the stability
-bench opens the loop inside the core's schematic and adds the core's wire
-loads from the extraction as cparasitic (S).
+clone of commit 88306df with `../shared` beside it. That run ended in SIGNOFF
+OPEN, with only the rows of `signoff/pending` failing. The convert, ramp,
+tester, injection, offset, noise, power, wake and startup benches and the
+agreement bench's transistor ramp run on the extracted core (E). The switches
+bench runs the switches and drivers from their schematics (S), and the
+stability bench opens the loop inside the core's schematic and adds the
+core's wire loads from the extraction as cparasitic (S). The model rows come
+from the real-number model (M) with parameters from block runs on the
+extracted core, the logic rows from the RTL in Icarus and the flow rows from
+the routed sequencer.
 
 | Row | Figure | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,6 +37,8 @@ loads from the extraction as cparasitic (S).
 | codes_present | ramp.missing_codes | 0 | 0 | 0 | 0 | E | met |
 | monotonic | ramp.reversals | 0 | 0 | 0 | 0 | E | met |
 | ramp_steps (project) | ramp.step_spread_pct | 5% | 15.8 | 10.2 | 4.1 | E | pending |
+| dnl | model.dnl_lsb | 0.5 LSB | 0.125 | 0.125 | 0.125 | M | met |
+| model_agreement | agreement.code_diff | 1 code | 0 | 1 | 1 | M, E | met |
 | tester_steps | tester.step_error | 1 LSB | 0 | 0 | 0 | E | met |
 | charge_injection | injection.residual_lsb | 0.25 LSB | 0.147 | 0.229 | 0.098 | E | met |
 | switch_conduction | switches.ron_kohm | 10 kOhm | | 7.40 | | S | met |
@@ -49,7 +54,11 @@ loads from the extraction as cparasitic (S).
 | vcm_stability (project) | stability.pm_vcm_deg | 60 deg min | 74.7 | 74.1 | 76.8 | S | met |
 | vcmc_stability (project) | stability.pm_vcmc_deg | 60 deg min | 81.7 | 80.7 | 82.6 | S | met |
 | startup | startup.settle_ns | 500 ns | 425 | 465 | 435 | E | met |
-| dnl, model_agreement, logic and flow rows | | | | | | | not built, pending |
+| logic_bench | logic.failures | 0 | 0 | | | RTL | met |
+| logic_reset | logic.unknown_outputs | 0 | 0 | | | RTL | met |
+| flow_setup | flow.setup_slack_ns | 0 ns min | 0.746 | | | routed | met |
+| flow_hold | flow.hold_slack_ns | 0 ns min | 0.131 | | | routed | met |
+| flow_route | flow.route_violations | 0 | 0 | | | routed | met |
 
 Besides those rows, the power bench splits the power-down current at fast into
 the logic behind its header (39.9 nA), the always-on isolation cells
@@ -58,8 +67,17 @@ pin (42.7 nA). The analog branch is over its 300 nA budget line and the
 total is within the limit. The 30 offset samples have a mean of 0.11 mV and
 fall on a grid of at most 0.146 mV at the input. The stretch row
 noise_stretch (400 uV) is met at 377.8 uV, and wake_stretch (200 ns) is not,
-since the first conversion starts 250 ns after PWR_ON. The planted fault
-`cmfb_small_refresh` is caught by the startup row (design notes, section 26).
+since the first conversion starts 250 ns after PWR_ON. The flow and logic rows
+sit at the typical corner because the flow times its own slow and fast
+Liberty corners and logic simulation has no corner.
+
+The four planted faults are caught in the same run. `cmfb_small_refresh`
+(C2 a quarter of C1) fails the startup row, `dac_msb_unit_missing` (one unit
+out of each MSB array) fails the dnl row, `sar_decision_late` (the SAR writes
+its decision one bit late) fails the logic bench, and `layout_gate_via_mirror`
+fails LVS of the drawn core. `doc/datasheet.rst` is the channel's datasheet,
+with the model's parameters, transfer and DNL, the transistor ramp against
+the model, a wake and the production test procedure.
 
 ## 2. Drawn core
 
@@ -80,30 +98,36 @@ extracted core.
 
 ## 3. Run time
 
-The clean-clone CI run took 1750 s (29.2 minutes) on eight cores, with
-11577 s of user CPU. Each ngspice run uses one thread, and the sign-off runs
-eight of them at a time. The table below gives the seconds of each run in
-that CI run, from the time stamps of its run folder. With eight runs on eight
-cores they stand for the CPU seconds of each run.
+The clean-clone CI run took 2143 s (35.7 minutes) on eight cores, with
+13058 s of user CPU, against the aim of 30 minutes, which is not met. Each
+ngspice run uses one thread, and the sign-off runs eight of them at a time.
+The table below gives the seconds of each run in that CI run, from the time
+stamps of its run folder. The agreement bench starts after the benches of the
+earlier rows, about 1000 s into the channel's sign-off, and its three
+transistor ramps then run nearly alone to the end.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
-| convert | 1.61 us | 185 s | 187 s | 184 s |
-| ramp (32 conversions and the settling conversions) | 7.82 us | 1053 s | 1073 s | 1062 s |
-| tester | 2.29 us | 270 s | 270 s | 283 s |
-| injection | 1.0 us | 118 s | 133 s | 122 s |
-| offset, 30 samples | 1.52 us of the core each | 1657 s (55 s a sample) | | |
-| noise | .noise at 85 C | | 17 s | |
-| power | 1.745 us | 831 s | | 812 s |
-| wake | 7.81 us | 832 s | 877 s | 839 s |
-| switches | 0.48 us | 40 s | 39 s | 37 s |
-| startup | 0.8 us | 75 s | 69 s | 69 s |
-| stability | AC | 19 s | 28 s | 18 s |
-| startup of `signoff/cds.toml` | 0.8 us | 64 s | 63 s | 67 s |
+| convert | 1.61 us | 165 s | 181 s | 166 s |
+| ramp (32 conversions and the settling conversions) | 7.82 us | 907 s | 957 s | 920 s |
+| agreement (block run, the ramp deck and the model) | 1.02 us and 7.82 us | 906 s | 935 s | 914 s |
+| model (block run and the model) | 1.02 us | 28 s | 26 s | 27 s |
+| tester | 2.29 us | 265 s | 282 s | 262 s |
+| injection | 1.0 us | 133 s | 135 s | 138 s |
+| offset, 30 samples | 0.91 us of the core each | 1554 s (52 s a sample) | | |
+| noise | .noise at 85 C | | 18 s | |
+| power | 1.745 us | 685 s | | 662 s |
+| wake | 7.81 us | 656 s | 673 s | 671 s |
+| switches | 0.48 us | 37 s | 42 s | 36 s |
+| startup | 0.8 us | 52 s | 51 s | 48 s |
+| stability | AC | 16 s | 20 s | 13 s |
+| flow | routed sequencer | 79 s | | |
+| logic | Icarus | 2 s | | |
 
-On the extracted core the convert bench takes about 23 s per 200 ns
-conversion at typical (185 s for eight conversion periods) and the ramp
-about 27 s, against the aim of 10 s, which is not met.
+On the extracted core the convert bench takes about 21 s per 200 ns
+conversion at typical (165 s for eight conversion periods) and the ramp
+about 25 s, against the aim of 10 s, which is not met. Design notes section
+28 records the simulator options compared for cost.
 
 ## 4. Commands
 
