@@ -998,8 +998,36 @@ The table below gives its CPU time and column steps.
      - 11.713, 25.148, 39.074, 53.063, 70.692
      - 1
 
-Even at 2 the steps move by up to 0.19 mV and a code moves, so the
-truncation tolerance stays at 1.
+Three more options were compared on the same deck. The table below gives
+them, each against the deck as built (xtrtol 1, gear, reltol 1e-3, 0.2 ns
+maximum step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU
+     - Column steps (mV)
+     - code_error
+   * - method=trap
+     - 132 s
+     - 12.137, 25.133, 39.027, 53.100, 70.662
+     - 1
+   * - 0.5 ns maximum step
+     - 151 s
+     - 12.042, 25.039, 38.936, 52.869, 70.477
+     - 0
+   * - reltol 1e-4
+     - 320 s
+     - 12.114, 25.025, 38.907, 52.879, 70.478
+     - 0
+
+Even at an xtrtol of 2 the steps move by up to 0.19 mV and a code moves,
+and the trapezoidal method moves them by up to 0.24 mV, so neither was
+kept. The 0.5 ns step saves 9% and moves the steps by as much as reltol
+1e-4 does, up to 0.06 mV. That is the size of the ramp row's 5% of 1 mV,
+so the steps at reltol 1e-3 carry an error of the order of the figure that
+the ramp row judges.
 
 29. Model block runs
 ====================

@@ -9,10 +9,11 @@ Torcol design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below came with a failing case worked through the plan, and each
-was fixed in the plan before the first circuit. The last column names the
-bench and row of ``signoff/torcol.toml`` that covers it in CI.
+The plan went through an independent review before design work, which saw only
+the requirements and the plan. Each finding below came with a failing case
+worked through the plan, and each was fixed in the plan before the first
+circuit. The last column names the bench and row of ``signoff/torcol.toml``
+that covers it in CI.
 
 .. list-table::
    :header-rows: 1
