@@ -35,6 +35,11 @@ VSTEP  vstep 0 0
 .csparam conversions = {steps}
 .csparam rampstart   = {tconv0+lead*200n}
 
+* The steps are judged to 0.05 mV, and at the sign-off's reltol of 1e-3
+* the column's own numerical error was of that size, so this deck runs at
+* 1e-4. It takes about twice as long.
+.option reltol=1e-4
+
 .tran 0.1n {tconv0+(lead+steps)*200n+120n} 0 0.2n
 
 * -----------------------------------------------------------------------------

@@ -1083,3 +1083,35 @@ same outputs. Every output budget after the first now carries
 left untimed. With the budgets in force the flow bench reads a setup slack
 of 0.746 ns at slow, on the LATCH output with its 2 ns budget, and a hold
 slack of 0.131 ns at fast.
+
+31. Ramp steps and the simulator's tolerance
+============================================
+
+Section 27 left the ramp_steps row at 15.8% at typical and 10.2% at slow
+with the cause not shown. Section 28 then showed that the convert deck's
+column steps move by up to 0.06 mV between reltol 1e-3 and 1e-4, the size
+of the 5% that the row allows on a 1 mV step. The ramp deck of the CI run of
+commit 88306df was run again at reltol 1e-4 on scratch copies, one run each.
+The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reltol 1e-3 (CI)
+     - reltol 1e-4
+     - CPU at 1e-4
+   * - typical
+     - 15.8%
+     - 3.23%
+     - 1754 s
+   * - slow
+     - 10.2%
+     - 4.25%
+     - 1815 s
+
+Every code stayed the same. The short and long step pairs of section 27
+were the column node's numerical error at reltol 1e-3, with no part of the
+extracted core behind them. The ramp deck now sets reltol 1e-4 for itself.
+The ramp and the agreement bench, which runs the same deck, each take about
+twice as long.
