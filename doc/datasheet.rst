@@ -194,7 +194,7 @@ back. VALID stays low until the first code is delivered.
 =============================
 
 The table below gives the figures of the sign-off run in the clean-clone CI
-run of commit 88306df, with ``../shared`` beside it. Each line names its bench
+run of commit cb2f4b8, with ``../shared`` beside it. Each line names its bench
 and the netlist it ran: M for the real-number model with parameters from block
 runs on the extracted core, S for schematics, E for the channel with the drawn
 core extracted (capacitance only) and the other blocks on their schematics.
@@ -231,12 +231,12 @@ core extracted (capacitance only) and the other blocks on their schematics.
      - 0
      - 0
      - E
-   * - Column step spread on the same ramp (project row, open)
+   * - Column step spread on the same ramp (project row)
      - ramp
      - 5%
-     - 15.8%
-     - 10.2%
-     - 4.1%
+     - 3.23%
+     - 4.25%
+     - 1.56%
      - E
    * - Full-scale DNL, 256-step ramp
      - model
@@ -250,7 +250,7 @@ core extracted (capacitance only) and the other blocks on their schematics.
      - 1 code
      - 0
      - 1
-     - 1
+     - 0
      - M, E
    * - Tester steps against their ideal codes
      - tester
@@ -372,14 +372,14 @@ core extracted (capacitance only) and the other blocks on their schematics.
      -
      - routed
 
-The switches and stability benches run the switches, drivers and loop on
-their schematics, and the stability bench adds the core's extracted wire
-loads as cparasitic. The offset samples have a mean of 0.11 mV and lie on
-a grid of at most 0.146 mV at the input. The stretch goals are a noise of
-400 uV, met, and a wake of 200 ns, not met. The column step spread is a
-project row that measures the ramp's own column steps, and it stays open.
-The power-down current splits at fast into 39.9 nA for the logic behind its
-header, 53.8 nA for the always-on isolation cells, 352.4 nA for the analog
+The switches and stability benches run the switches, drivers and loop on their
+schematics, and the stability bench adds the core's extracted wire loads as
+cparasitic. The offset samples have a mean of 0.11 mV and lie on a grid of at
+most 0.164 mV at the input. The stretch goals are a noise of 400 uV, met, and
+a wake of 200 ns, not met. The column step spread is a project row that
+measures the ramp's own column steps, which the ramp deck simulates at reltol
+1e-4. The power-down current splits at fast into 39.9 nA for the logic behind
+its header, 53.8 nA for the always-on isolation cells, 352.4 nA for the analog
 blocks with the clock buffer and 42.7 nA at the IBIAS pin.
 
 7. Transfer and linearity
@@ -388,7 +388,7 @@ blocks with the clock buffer and 42.7 nA at the IBIAS pin.
 The model bench takes the CDS gain, the comparator node's division, the
 offset, the amplify time constant, each DAC bit's step and the wake time from
 one run of the extracted core with the bias, DAC and comparator at each
-corner. The table below gives the parameters that the CI run of commit 88306df
+corner. The table below gives the parameters that the CI run of commit cb2f4b8
 extracted.
 
 .. list-table::
@@ -423,11 +423,11 @@ extracted.
      - 250 ns
      - 210 ns
 
-The gain from column to comparator node is 2.228, 2.265 and 2.191, so one
-LSB of 2 mV moves the node by 4.46, 4.53 and 4.38 mV against a DAC unit of
-4.35, 4.43 and 4.26 mV. At slow the transistors' code transitions lie 0.2 mV
-or more higher at the column than the model's, and eleven of the 32 codes
-differ by one.
+The gain from column to comparator node is 2.228, 2.265 and 2.191, so one LSB
+of 2 mV moves the node by 4.46, 4.53 and 4.38 mV against a DAC unit of 4.35,
+4.43 and 4.26 mV. At slow the transistors' code transitions lie above the
+model's, and 15 of the 32 codes of the ramp differ by one, the transistor code
+being the lower. At typical and fast every code agrees.
 
 The real-number model then converts a ramp of 256 column steps, 0.25 mV
 apart, across the full scale. The figure below shows its transfer at typical
@@ -448,7 +448,7 @@ channel then draws 0.489 uA at fast, 1.32 V and 85 C. Raise PWR_ON and restart
 the clock to wake. The clock may start late, and the first conversion starts
 eleven clock cycles after the synchroniser has passed PWR_ON. Every conversion
 starting 500 ns or more after PWR_ON gives the steady code at every corner,
-and in the CI run of commit 88306df every conversion from 250 ns on did. The
+and in the CI run of commit cb2f4b8 every conversion from 250 ns on did. The
 figure below shows the codes of the wake bench's five wakes at typical, one
 line for each delay of the clock.
 
@@ -492,7 +492,7 @@ ten cycles.
 The CDS core with its OTA, CMFB, switches, drivers and capacitor arrays is
 drawn from kit PCells by ``layout/torcol_cds.py``. It measures 127.3 by 291.4
 um (37,095 um2) and passes KLayout DRC and netgen LVS in the CI run of commit
-88306df. The figure below shows it.
+cb2f4b8. The figure below shows it.
 
 .. image:: torcol_cds_layout.png
 
@@ -501,7 +501,7 @@ um (37,095 um2) and passes KLayout DRC and netgen LVS in the CI run of commit
 
 The sequencer is synthesised by Yosys on sg13g2_stdcell and placed and routed
 by the kit's stock OpenROAD flow. The table below gives the figures of the
-flow bench in the CI run of commit 88306df, timed by OpenSTA at the slow (1.08
+flow bench in the CI run of commit cb2f4b8, timed by OpenSTA at the slow (1.08
 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
 
 .. list-table::

@@ -1110,8 +1110,13 @@ The table below gives the figures.
      - 4.25%
      - 1815 s
 
-Every code stayed the same. The short and long step pairs of section 27
-were the column node's numerical error at reltol 1e-3, with no part of the
-extracted core behind them. The ramp deck now sets reltol 1e-4 for itself.
-The ramp and the agreement bench, which runs the same deck, each take about
-twice as long.
+Every code stayed the same at typical. At slow four conversions read one
+code lower at 1e-4, with column steps that moved by up to 0.1 mV, since
+their steps lie within 0.2 mV below a transition. The short and long step
+pairs of section 27 were the column node's numerical error at reltol 1e-3,
+with no part of the extracted core behind them. The ramp deck now sets
+reltol 1e-4 for itself. In the clean-clone CI run of commit cb2f4b8 it read
+3.23%, 4.25% and 1.56% at typical, slow and fast, with no missing code and
+no reversal. The ramp and the agreement bench, which runs the same deck,
+each take about twice as long (1586 s and 1636 s at typical), and that CI
+run took 52.5 minutes.

@@ -207,8 +207,10 @@ second reading of the changed plan by a reviewer who had no part in it.
        interleaved binary searches in place of ramps.
      - The clean-clone CI wall time and the run-time table in the README.
        Open: with the model, agreement, logic and flow benches the CI run
-       of commit 88306df took 35.7 minutes, and a conversion about 21 s of
-       CPU at typical
+       of commit 88306df took 35.7 minutes, and with the ramp deck at
+       reltol 1e-4 (design notes, section 31) the CI run of commit cb2f4b8
+       took 52.5 minutes. A conversion takes about 20 s of CPU at typical
+       at reltol 1e-3
    * - R17
      - The drawn core had no locked configuration, and the schematic
        stability bench would lose the core's wire loads once drawn.

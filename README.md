@@ -19,16 +19,15 @@ capacitor in its own driver, so no rail above VDD is needed.
 
 The table below gives the figures of the sign-off rows. Each comes from the
 `signoff run` of `signoff/torcol.toml` that `bash .ci/run` started in a clean
-clone of commit 88306df with `../shared` beside it. That run ended in SIGNOFF
-OPEN, with only the rows of `signoff/pending` failing. The convert, ramp,
-tester, injection, offset, noise, power, wake and startup benches and the
-agreement bench's transistor ramp run on the extracted core (E). The switches
-bench runs the switches and drivers from their schematics (S), and the
-stability bench opens the loop inside the core's schematic and adds the
-core's wire loads from the extraction as cparasitic (S). The model rows come
-from the real-number model (M) with parameters from block runs on the
-extracted core, the logic rows from the RTL in Icarus and the flow rows from
-the routed sequencer.
+clone of commit cb2f4b8 with `../shared` beside it. That run ended in SIGNOFF
+PASS. The convert, ramp, tester, injection, offset, noise, power, wake and
+startup benches and the agreement bench's transistor ramp run on the extracted
+core (E). The switches bench runs the switches and drivers from their
+schematics (S), and the stability bench opens the loop inside the core's
+schematic and adds the core's wire loads from the extraction as cparasitic
+(S). The model rows come from the real-number model (M) with parameters from
+block runs on the extracted core, the logic rows from the RTL in Icarus and
+the flow rows from the routed sequencer.
 
 | Row | Figure | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -36,9 +35,9 @@ the routed sequencer.
 | conversion | convert.code_error | 1 LSB | 0 | 0 | 1 | E | met |
 | codes_present | ramp.missing_codes | 0 | 0 | 0 | 0 | E | met |
 | monotonic | ramp.reversals | 0 | 0 | 0 | 0 | E | met |
-| ramp_steps (project) | ramp.step_spread_pct | 5% | 15.8 | 10.2 | 4.1 | E | pending |
+| ramp_steps (project) | ramp.step_spread_pct | 5% | 3.23 | 4.25 | 1.56 | E | met |
 | dnl | model.dnl_lsb | 0.5 LSB | 0.125 | 0.125 | 0.125 | M | met |
-| model_agreement | agreement.code_diff | 1 code | 0 | 1 | 1 | M, E | met |
+| model_agreement | agreement.code_diff | 1 code | 0 | 1 | 0 | M, E | met |
 | tester_steps | tester.step_error | 1 LSB | 0 | 0 | 0 | E | met |
 | charge_injection | injection.residual_lsb | 0.25 LSB | 0.147 | 0.229 | 0.098 | E | met |
 | switch_conduction | switches.ron_kohm | 10 kOhm | | 7.40 | | S | met |
@@ -65,7 +64,7 @@ the logic behind its header (39.9 nA), the always-on isolation cells
 (53.8 nA), the analog blocks with the clock buffer (352.4 nA) and the IBIAS
 pin (42.7 nA). The analog branch is over its 300 nA budget line and the
 total is within the limit. The 30 offset samples have a mean of 0.11 mV and
-fall on a grid of at most 0.146 mV at the input. The stretch row
+fall on a grid of at most 0.164 mV at the input. The stretch row
 noise_stretch (400 uV) is met at 377.8 uV, and wake_stretch (200 ns) is not,
 since the first conversion starts 250 ns after PWR_ON. The flow and logic rows
 sit at the typical corner because the flow times its own slow and fast
@@ -84,7 +83,7 @@ the model, a wake and the production test procedure.
 `layout/torcol_cds.py` draws `torcol_cds` (OTA, CMFB, switches, drivers and
 capacitor arrays) from kit PCells. The table below gives the results of the
 `signoff run` of `signoff/cds.toml` in the same clean-clone CI run, on the
-extracted core.
+extracted core. That run ended in SIGNOFF OPEN, with only core_startup open.
 
 | Item | Result |
 |---|---|
@@ -98,36 +97,39 @@ extracted core.
 
 ## 3. Run time
 
-The clean-clone CI run took 2143 s (35.7 minutes) on eight cores, with
-13058 s of user CPU, against the aim of 30 minutes, which is not met. Each
+The clean-clone CI run took 3150 s (52.5 minutes) on eight cores, with
+16484 s of user CPU, against the aim of 30 minutes, which is not met. Each
 ngspice run uses one thread, and the sign-off runs eight of them at a time.
 The table below gives the seconds of each run in that CI run, from the time
-stamps of its run folder. The agreement bench starts after the benches of the
-earlier rows, about 1000 s into the channel's sign-off, and its three
-transistor ramps then run nearly alone to the end.
+stamps of its run folder. The ramp deck runs at reltol 1e-4 (design notes,
+section 31), and the agreement bench runs the same deck. The agreement
+bench starts after the benches of the earlier rows, about 1260 s into the
+channel's sign-off, and its three transistor ramps then run nearly alone to
+the end.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
-| convert | 1.61 us | 165 s | 181 s | 166 s |
-| ramp (32 conversions and the settling conversions) | 7.82 us | 907 s | 957 s | 920 s |
-| agreement (block run, the ramp deck and the model) | 1.02 us and 7.82 us | 906 s | 935 s | 914 s |
-| model (block run and the model) | 1.02 us | 28 s | 26 s | 27 s |
-| tester | 2.29 us | 265 s | 282 s | 262 s |
-| injection | 1.0 us | 133 s | 135 s | 138 s |
-| offset, 30 samples | 0.91 us of the core each | 1554 s (52 s a sample) | | |
-| noise | .noise at 85 C | | 18 s | |
-| power | 1.745 us | 685 s | | 662 s |
-| wake | 7.81 us | 656 s | 673 s | 671 s |
-| switches | 0.48 us | 37 s | 42 s | 36 s |
-| startup | 0.8 us | 52 s | 51 s | 48 s |
-| stability | AC | 16 s | 20 s | 13 s |
-| flow | routed sequencer | 79 s | | |
-| logic | Icarus | 2 s | | |
+| convert | 1.61 us | 162 s | 168 s | 165 s |
+| ramp (32 conversions and the settling conversions) | 7.82 us | 1586 s | 1625 s | 1556 s |
+| agreement (block run, the ramp deck and the model) | 1.02 us and 7.82 us | 1636 s | 1708 s | 1567 s |
+| model (block run and the model) | 1.02 us | 25 s | 25 s | 26 s |
+| tester | 2.29 us | 249 s | 252 s | 229 s |
+| injection | 1.0 us | 108 s | 118 s | 102 s |
+| offset, 30 samples | 0.91 us of the core each | 1393 s (46 s a sample) | | |
+| noise | .noise at 85 C | | 16 s | |
+| power | 1.745 us | 612 s | | 620 s |
+| wake | 7.81 us | 601 s | 625 s | 597 s |
+| switches | 0.48 us | 33 s | 34 s | 31 s |
+| startup | 0.8 us | 47 s | 45 s | 46 s |
+| stability | AC | 15 s | 19 s | 13 s |
+| flow | routed sequencer | 76 s | | |
+| logic | Icarus | 3 s | | |
 
-On the extracted core the convert bench takes about 21 s per 200 ns
-conversion at typical (165 s for eight conversion periods) and the ramp
-about 25 s, against the aim of 10 s, which is not met. Design notes section
-28 records the simulator options compared for cost.
+On the extracted core the convert bench takes about 20 s per 200 ns
+conversion at typical (162 s for eight conversion periods), and the ramp
+about 44 s at its tighter tolerance, against the aim of 10 s, which is not
+met. Design notes section 28 records the simulator options compared for
+cost.
 
 ## 4. Commands
 
