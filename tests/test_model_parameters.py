@@ -5,7 +5,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import tempfile
 
@@ -16,6 +15,7 @@ import checks
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
+import torcol_model  # noqa: E402
 from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa: E402
                                conversion_levels, conversions, dnl,
                                gain_division_offset, read_record, time_constant,
@@ -24,6 +24,7 @@ from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa:
 NAMES = ["v(col)", "v(cmpp)", "v(cmpn)", "v(xcds.out_p)", "v(xcds.out_n)",
          "v(vbn)", "v(vbp)"]
 GRID = 0.1e-9
+torcol_model.ROOT = ROOT
 
 # -----------------------------------------------------------------------------
 # Synthetic block record
@@ -233,24 +234,11 @@ def check_conversion_lines():
 # Model
 # -----------------------------------------------------------------------------
 # The model with ideal parameters gives floor(dv / 2 mV). With one unit
-# missing from the MSB, code 15 vanishes, and a DAC of swapped sign gives
-# no valid transfer.
-
-SOURCES = ["rtl/torcol_sar.sv", "model/torcol_channel.sv", "model/torcol_model_bench.sv"]
-
+# missing from the MSB, code 15 vanishes, and a DAC of swapped sign reads
+# every input as full scale.
 
 def model_run(folder, inputs, parameters):
-    listing = os.path.join(folder, "inputs.txt")
-    with open(listing, "w") as handle:
-        handle.write("".join(f"{level:.4f}\n" for level in inputs))
-    compiled = os.path.join(folder, "model.vvp")
-    command = ["iverilog", "-g2012", "-o", compiled]
-    command += [f"-Ptorcol_model_bench.{name}={value}" for name, value in parameters.items()]
-    command += [os.path.join(ROOT, source) for source in SOURCES]
-    subprocess.run(command, check=True)
-    result = subprocess.run(["vvp", "-n", compiled, f"+inputs={listing}"],
-                            capture_output=True, text=True, check=True)
-    return [code for _, code in conversions(result.stdout)]
+    return torcol_model.model_codes(parameters, inputs, folder)
 
 
 def ramp():
@@ -269,6 +257,14 @@ def check_model_missing_unit():
         codes = model_run(folder, ramp(), {"STEP4": -15 * 4.4e-3})
         assert 15 not in codes, "code 15 present with an MSB of 15 units"
         near(dnl(codes, 8), 1.0, 1e-12, "dnl with an MSB of 15 units")
+
+
+def check_model_swapped_dac():
+    with tempfile.TemporaryDirectory() as folder:
+        steps = {f"STEP{bit}": (2 ** bit) * 4.4e-3 for bit in range(5)}
+        codes = model_run(folder, ramp(), steps)
+        assert codes == [31] * len(codes), "a DAC of swapped sign still converts"
+        assert dnl(codes, 8) >= 1, "dnl of a DAC of swapped sign"
 
 
 def check_model_wake():
@@ -291,5 +287,6 @@ if __name__ == "__main__":
         ("conversion lines", check_conversion_lines),
         ("model ideal transfer", check_model_ideal),
         ("model with a missing MSB unit", check_model_missing_unit),
+        ("model with the DAC sign swapped", check_model_swapped_dac),
         ("model wake", check_model_wake),
     ]))
