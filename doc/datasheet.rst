@@ -481,6 +481,9 @@ code at zero.
    128 and 192 mV). The expected codes are R + 8, R + 16 and R + 24, each
    within 1 LSB.
 
+In the tester bench of the CI run of commit cb2f4b8 the reference code R was
+4, and the three steps gave 12, 20 and 28, at typical, slow and fast alike.
+
 The conversion boundaries follow from PWR_ON. The first conversion starts on
 the thirteenth rising clock edge after PWR_ON rises, two for the synchroniser,
 one to enter the preamble and ten of preamble. Later conversions start every
