@@ -10,13 +10,13 @@ Torcol column readout channel, IHP SG13G2
 ==============
 
 Torcol reads one column of a monolithic active-pixel sensor. It samples the
-pixel's signal level and then its reset level, amplifies their difference by
-4 in a switched-capacitor stage that stores the OTA's offset on its output
+pixel's signal level and then its reset level, amplifies their difference by 4
+in a switched-capacitor stage that stores the OTA's offset on its output
 capacitors, and converts the result to a 5-bit code with a StrongARM
 comparator and a binary-weighted cap_cmim DAC. A SAR sequencer runs the
-channel from a 50 MHz clock and delivers one code every 200 ns (5 MS/s).
-The input LSB is 2 mV and the full scale 64 mV. The channel powers down
-between beam trains and gives valid codes again 250 ns after PWR_ON rises.
+channel from a 50 MHz clock and delivers one code every 200 ns (5 MS/s). The
+input LSB is 2 mV and the full scale 64 mV. The channel powers down between
+beam trains and gives valid codes again 250 ns after PWR_ON rises (section 8).
 
 Every switch that passes a mid-supply node is a complementary pair whose
 NMOS gate is lifted slightly above VDD by a capacitor in its own driver, so
@@ -176,8 +176,11 @@ from the conversion start, which is a rising clock edge.
      - CODE and VALID update as the next conversion starts
 
 The code is floor((Vrst - Vsig) / 2 mV), clipped to 0 and 31. A pixel hit
-must arrive between HOLD opening and the next AZ opening, so 30 ns in each
-200 ns are dead time for hits.
+that arrives between HOLD opening and the next AZ opening is converted in
+that next conversion. One that arrives between the end of PIXRST and HOLD
+opening disturbs the conversion in progress, so 30 ns in each 200 ns are
+dead time for hits, and one between AZ opening and PIXRST is cleared by the
+pixel reset.
 
 5.2 Wake
 --------
@@ -468,8 +471,9 @@ below uses a pedestal so that the channel's offset cannot clip the reference
 code at zero.
 
 1. Power up and let the channel convert. The sequencer takes TEST at the end
-   of a conversion, so raise TEST at least 50 ns before a conversion ends
-   and hold VSTEP at 0 V.
+   of a conversion, so raise TEST within the last clock cycle of a
+   conversion or earlier, and hold VSTEP at 0 V. For its second to fourth
+   steps the tester bench raises it 10 ns before the conversion ends.
 2. Two AZ cycles follow, and then the test conversion. Step VSTEP from 0 V to
    36 mV between 40 and 60 ns into the test conversion and hold it until
    HOLD has opened at 90 ns.

@@ -971,8 +971,9 @@ by 0.11 mV. The ramp row judges steps to 0.05 mV, so the option was not
 kept, and the aim of 10 s a conversion is not met.
 
 The comparison was repeated on the convert deck of the clean-clone CI run of
-commit 88306df at typical, one run at a time beside the end of that CI run.
-The table below gives its CPU time and column steps.
+commit 88306df at typical, four runs side by side on the cores that the end
+of that CI run left free. The table below gives their CPU times and column
+steps.
 
 .. list-table::
    :header-rows: 1
@@ -1034,7 +1035,8 @@ the ramp row judges.
 
 The model bench takes its parameters from one run of the extracted core
 with the bias, the DAC and the comparator (``model/torcol_blocks.sp``). Three
-readings failed on the first runs at typical and were changed as follows.
+readings failed on the first runs at typical, and a reading of the model
+found a fourth fault. The table below gives them.
 
 .. list-table::
    :header-rows: 1
@@ -1066,6 +1068,14 @@ readings failed on the first runs at typical and were changed as follows.
        the clamp opened
      - One process takes the sample and the amplifier's target, so the order
        cannot matter
+   * - The model's TEST path gave a VSTEP step the weight of an equal
+       column step, four times the channel's, and the sequencer bench's
+       ideal codes in TEST followed the model
+     - The front end took VSTEP in place of the column without the ratio of
+       Ct to Cs
+     - The front end and the bench both scale VSTEP by Ct over Cs, 0.25.
+       The bench's two test steps are now 100 and 164 mV, mid-code 12 and
+       20
 
 The 0.6 mV kicks of the phase pulses also reach the held node in every
 conversion, since the phases run on through the SAR cycles. They alternate

@@ -39,7 +39,11 @@ module torcol_front_end #(
   real power_time;
   logic sample_valid;
 
-  assign input_now = testsel ? vstep : col;
+  // In TEST the tester's step reaches Cf through Ct, a quarter of Cs, so a
+  // step on VSTEP counts as a quarter of that step on the column.
+  localparam real TEST_RATIO = 0.25;
+
+  assign input_now = testsel ? TEST_RATIO * vstep : col;
 
   // --------------------------------------------------------------------------
   // Amplify phase settling

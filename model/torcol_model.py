@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from torcol_parameters import (RecordError, at, bit_steps, code_difference,  # noqa: E402
+from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa: E402
                                conversion_levels, conversions, dnl,
                                gain_division_offset, read_record, time_constant,
                                wake_time)
@@ -18,6 +18,7 @@ ROOT = os.getcwd()
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SOURCES = ["rtl/torcol_sar.sv", "model/torcol_channel.sv", "model/torcol_model_bench.sv"]
 RAMP_PER_CODE = 8
+RAMP_CONVERSIONS = 32
 
 RECORD = ["v(col)", "v(cmpp)", "v(cmpn)", "v(xcds.out_p)", "v(xcds.out_n)",
           "v(vbn)", "v(vbnc)", "v(vbp)", "v(vbpc)", "v(vcm)", "v(vcmc)"]
@@ -203,6 +204,8 @@ def agreement_bench(folder):
     report(parameters)
     _, text = simulate("benches/ramp.sp", folder, "ramp")
     measured = conversions(text)
+    if len(measured) != RAMP_CONVERSIONS:
+        raise BenchError(f"the transistor ramp gave {len(measured)} conversions")
     codes = model_codes(parameters, [level for level, _ in measured],
                         os.path.join(folder, "model"))
     for (level, theirs), ours in zip(measured, codes):

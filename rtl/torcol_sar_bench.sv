@@ -6,10 +6,11 @@
 
 module torcol_sar_bench;
 
-  localparam real RESET  = 0.55;        // column at the pixel reset level
-  localparam real LSB    = 2.0e-3;      // column step of one code
-  localparam real FILLER = 33.0;        // mid-code input once a list is used up
-  localparam int  CYCLES = 20000;       // clock cycles before the bench gives up
+  localparam real RESET      = 0.55;    // column at the pixel reset level
+  localparam real LSB        = 2.0e-3;  // column step of one code
+  localparam real FILLER     = 33.0;    // mid-code input once a list is used up
+  localparam real TEST_RATIO = 0.25;    // Ct over Cs, column step per VSTEP step
+  localparam int  CYCLES     = 20000;   // clock cycles before the bench gives up
 
   logic       clk  = 1'b0;
   logic       pwr_on;
@@ -263,8 +264,8 @@ module torcol_sar_bench;
     end
 
     // Inputs at AZ and HOLD
-    if (index == 1) input_sampled = expected_testsel ? vstep : col;
-    if (index == 8) input_held    = expected_testsel ? vstep : col;
+    if (index == 1) input_sampled = expected_testsel ? TEST_RATIO * vstep : col;
+    if (index == 8) input_held    = expected_testsel ? TEST_RATIO * vstep : col;
 
     // SAR register
     if (count >= 5) begin
@@ -418,7 +419,7 @@ module torcol_sar_bench;
     repeat (2) @(conversion_end);
 
     // TEST into capture and out through the short preamble
-    test_step = 41.0e-3;
+    test_step = 100.0e-3;
     wait_into_conversion(63.0);
     test = 1'b1;
     wait_capture(8);
@@ -438,7 +439,7 @@ module torcol_sar_bench;
     wait_into_conversion(27.0);
     pwr_on = 1'b0;
     #30 test = 1'b1;
-    test_step = 13.0e-3;
+    test_step = 164.0e-3;
     #42 pwr_on = 1'b1;
     wait_capture(5);
     #13 test = 1'b0;

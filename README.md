@@ -97,15 +97,15 @@ extracted core. That run ended in SIGNOFF OPEN, with only core_startup open.
 
 ## 3. Run time
 
-The clean-clone CI run took 3150 s (52.5 minutes) on eight cores, with
-16484 s of user CPU, against the aim of 30 minutes, which is not met. Each
-ngspice run uses one thread, and the sign-off runs eight of them at a time.
-The table below gives the seconds of each run in that CI run, from the time
-stamps of its run folder. The ramp deck runs at reltol 1e-4 (design notes,
-section 31), and the agreement bench runs the same deck. The agreement
-bench starts after the benches of the earlier rows, about 1260 s into the
-channel's sign-off, and its three transistor ramps then run nearly alone to
-the end.
+The clean-clone CI run took 3150 s (52.5 minutes) on eight cores, with 16484 s
+of user CPU, against the aim of 30 minutes, which is not met. Each ngspice run
+uses one thread, and the sign-off runs eight of them at a time. The table
+below gives the seconds of each run in that CI run, from the time stamps of
+its run folder. Each run holds one core (the flow two threads), so its seconds
+stand for its CPU seconds. The ramp deck runs at reltol 1e-4 (design notes,
+section 31), and the agreement bench runs the same deck. The agreement bench
+starts after the benches of the earlier rows, about 1260 s into the channel's
+sign-off, and its three transistor ramps then run nearly alone to the end.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -124,6 +124,7 @@ the end.
 | stability | AC | 15 s | 19 s | 13 s |
 | flow | routed sequencer | 76 s | | |
 | logic | Icarus | 3 s | | |
+| startup of `signoff/cds.toml` | 0.8 us | 59 s | 63 s | 69 s |
 
 On the extracted core the convert bench takes about 20 s per 200 ns
 conversion at typical (162 s for eight conversion periods), and the ramp
