@@ -105,7 +105,9 @@ its run folder. Each run holds one core (the flow two threads), so its seconds
 stand for its CPU seconds. The ramp deck runs at reltol 1e-4 (design notes,
 section 31), and the agreement bench runs the same deck. The agreement bench
 starts after the benches of the earlier rows, about 1260 s into the channel's
-sign-off, and its three transistor ramps then run nearly alone to the end.
+sign-off, and its three transistor ramps then run nearly alone to the end. A
+later clean-clone CI run of commit 2677bd4, which corrects the model's test
+path, gave the same figures in 3339 s (55.6 minutes) with 17544 s of user CPU.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
