@@ -22,7 +22,7 @@ CORNERS = {
 }
 
 OPTIONS    = "method=gear reltol=1e-3"
-SWEEP_UA   = [0.02 * (k + 1) for k in range(31)]
+SWEEP_UA   = [0.1 * (k + 1) for k in range(36)]
 FIT_RANGE  = (10.0, 60.0)
 ORDER      = 3
 OUTPUT     = "benches/parts/torcol_hits.spice"

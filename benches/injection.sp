@@ -28,7 +28,7 @@ IHIT photodiode 0 pwl(
 VTEST  test  0 0
 VSTEP  vstep 0 0
 
-.tran 0.1n {tconv3+100n} 0 0.2n
+.tran 0.1n {tconv3+100n} 0 0.3n
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -36,8 +36,11 @@ VSTEP  vstep 0 0
 
 * Conversions 1 to 3 are measured, and the mid-scale one gives the
 * comparator node gain.
+* The XSPICE elements make ngspice hold the truncation tolerance of the
+* whole circuit at 1. The deck sets it back to the usual 7.
 .control
 set num_threads=1
+set xtrtol=7
 save v(col) v(xdut.cmpp) v(xdut.cmpn)
 let tstep  = 0.1n
 let period = 200n

@@ -49,14 +49,17 @@ IHIT photodiode 0 0
 
 .csparam test_period = {period}
 
-.tran 0.1n {tconv0+3*period+230n} 0 0.2n
+.tran 0.1n {tconv0+3*period+230n} 0 0.3n
 
 * -----------------------------------------------------------------------------
 * Measurement
 * -----------------------------------------------------------------------------
 
+* The XSPICE elements make ngspice hold the truncation tolerance of the
+* whole circuit at 1. The deck sets it back to the usual 7.
 .control
 set num_threads=1
+set xtrtol=7
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let tstep = 0.1n
 run

@@ -82,7 +82,7 @@ IHIT photodiode 0 pwl(
 VTEST  test  0 0
 VSTEP  vstep 0 0
 
-.tran 0.1n 7.82u 0 0.2n
+.tran 0.1n 7.82u 0 0.3n
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -90,8 +90,11 @@ VSTEP  vstep 0 0
 
 * The steady code of each wake is that of its first conversion starting 1 us
 * or more after PWR_ON.
+* The XSPICE elements make ngspice hold the truncation tolerance of the
+* whole circuit at 1. The deck sets it back to the usual 7.
 .control
 set num_threads=1
+set xtrtol=7
 save v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let tstep  = 0.1n
 let period = 200n

@@ -1,5 +1,5 @@
 # =============================================================================
-# torcol_model.py           Model and agreement benches of the channel
+# torcol_model.py           Model and ramp benches of the channel
 # =============================================================================
 
 import os
@@ -10,15 +10,16 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa: E402
-                               conversion_levels, conversions, dnl,
-                               gain_division_offset, read_record, time_constant,
-                               wake_time)
+                               conversion_levels, conversions, dnl, figure,
+                               gain_division_offset, linearity, read_record,
+                               time_constant, transitions, wake_time)
 
 ROOT = os.getcwd()
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SOURCES = ["rtl/torcol_sar.sv", "model/torcol_channel.sv", "model/torcol_model_bench.sv"]
 RAMP_PER_CODE = 8
 RAMP_CONVERSIONS = 32
+RAMP_FIGURES = ["missing_codes", "reversals", "step_spread_pct"]
 
 RECORD = ["v(col)", "v(cmpp)", "v(cmpn)", "v(xcds.out_p)", "v(xcds.out_n)",
           "v(vbn)", "v(vbnc)", "v(vbp)", "v(vbpc)", "v(vcm)", "v(vcmc)"]
@@ -195,28 +196,36 @@ def ramp_inputs():
 def model_bench(folder):
     parameters = block_parameters(folder)
     report(parameters)
-    codes = model_codes(parameters, ramp_inputs(), os.path.join(folder, "ramp"))
+    inputs = ramp_inputs()
+    codes = model_codes(parameters, inputs, os.path.join(folder, "ramp"))
+    offset, gain, inl = linearity(transitions(inputs, codes))
     print(f"dnl_lsb = {dnl(codes, RAMP_PER_CODE):.4f}")
+    print(f"offset_error_lsb = {offset:.4f}")
+    print(f"gain_error_lsb = {gain:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
 
 
-def agreement_bench(folder):
+def ramp_bench(folder):
     parameters = block_parameters(folder)
     report(parameters)
     _, text = simulate("benches/ramp.sp", folder, "ramp")
     measured = conversions(text)
     if len(measured) != RAMP_CONVERSIONS:
         raise BenchError(f"the transistor ramp gave {len(measured)} conversions")
+    values = {name: figure(text, name) for name in RAMP_FIGURES}
     codes = model_codes(parameters, [level for level, _ in measured],
                         os.path.join(folder, "model"))
     for (level, theirs), ours in zip(measured, codes):
         print(f"input {level:.4f} mV transistors {theirs} model {ours}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
     print(f"code_diff = {code_difference(codes, [code for _, code in measured])}")
 
 
 def main():
-    benches = {"model": model_bench, "agreement": agreement_bench}
+    benches = {"model": model_bench, "ramp": ramp_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        sys.exit("usage: torcol_model.py model|agreement")
+        sys.exit("usage: torcol_model.py model|ramp")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("torcol_model.py: SIGNOFF_DIR is not set")

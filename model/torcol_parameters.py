@@ -173,6 +173,56 @@ def dnl(codes, per_code):
     return max(abs(counts[code] / per_code - 1) for code in range(1, CODES - 1))
 
 
+def transitions(inputs, codes):
+    """Transition levels in mV of codes 1 to 31 on a rising ramp.
+
+    Each level lies midway between the last input below the code and the
+    first at or above it, so it carries half an input step of uncertainty.
+    A code that the ramp never reaches has no level.
+    """
+    if len(inputs) != len(codes) or len(inputs) < 2:
+        raise RecordError(f"{len(inputs)} inputs against {len(codes)} codes")
+    if any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise RecordError("the ramp inputs do not rise")
+    if any(code < 0 or code >= CODES for code in codes):
+        raise RecordError("the ramp holds an invalid conversion")
+    levels = {}
+    for code in range(1, CODES):
+        for index, found in enumerate(codes):
+            if found >= code:
+                if index > 0:
+                    levels[code] = (inputs[index - 1] + inputs[index]) / 2
+                break
+    return levels
+
+
+def linearity(levels):
+    """Offset error, gain error at full scale and INL, in LSB, of the best-fit line.
+
+    The line is the least-squares fit of the transition levels against their
+    codes. Both errors count positive where the channel reads high. The
+    offset error is the input that the line lacks at code 0, where the ideal
+    line passes through zero. The gain error is the deviation of the line's
+    codes per LSB from one, over the 32 codes of full scale. The INL is the
+    largest distance of a transition from the line.
+    """
+    if len(levels) < CODES // 2:
+        raise RecordError(f"only {len(levels)} of {CODES - 1} transitions")
+    codes = sorted(levels)
+    count = len(codes)
+    mean_code = sum(codes) / count
+    mean_level = sum(levels[code] for code in codes) / count
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    slope = sum((code - mean_code) * (levels[code] - mean_level) for code in codes) / spread
+    intercept = mean_level - slope * mean_code
+    if slope <= 0:
+        raise RecordError("the transition levels do not rise with the code")
+    offset = -intercept / LSB_MV
+    gain = (LSB_MV / slope - 1) * CODES
+    inl = max(abs(levels[code] - intercept - slope * code) for code in codes) / LSB_MV
+    return offset, gain, inl
+
+
 def code_difference(model, transistors):
     """Largest code difference, an invalid conversion counting as full scale."""
     if not model or len(model) != len(transistors):
@@ -184,6 +234,23 @@ def code_difference(model, transistors):
         else:
             worst = max(worst, abs(ours - theirs))
     return worst
+
+
+def figure(text, name):
+    """Value of the one 'name = number' line of a run log."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0] == name and fields[1] == "=":
+            if len(fields) != 3:
+                raise RecordError(f"unparsed figure line: {line.strip()}")
+            try:
+                found.append(float(fields[2]))
+            except ValueError:
+                raise RecordError(f"unparsed figure line: {line.strip()}")
+    if len(found) != 1:
+        raise RecordError(f"{len(found)} lines give {name}")
+    return found[0]
 
 
 def conversions(text):

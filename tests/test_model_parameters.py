@@ -17,9 +17,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import torcol_model  # noqa: E402
 from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa: E402
-                               conversion_levels, conversions, dnl,
-                               gain_division_offset, read_record, time_constant,
-                               wake_time)
+                               conversion_levels, conversions, dnl, figure,
+                               gain_division_offset, linearity, read_record,
+                               time_constant, transitions, wake_time)
 
 NAMES = ["v(col)", "v(cmpp)", "v(cmpn)", "v(xcds.out_p)", "v(xcds.out_n)",
          "v(vbn)", "v(vbp)"]
@@ -212,6 +212,62 @@ def check_dnl():
     raises(lambda: dnl(codes, 8), "a ramp with an invalid conversion")
 
 
+def channel_codes(inputs, gain=1.0, offset_mv=0.0, bend_mv=0.0):
+    """Codes of a channel whose transitions sit at (2k - offset) / gain mV plus a bow."""
+    codes = []
+    for level in inputs:
+        code = 0
+        for k in range(1, 32):
+            bow = bend_mv * (1 - ((k - 16) / 15) ** 2)
+            if level >= (2 * k - offset_mv) / gain + bow:
+                code = k
+        codes.append(code)
+    return codes
+
+
+def check_transitions():
+    inputs = ramp()
+    levels = transitions(inputs, ideal_codes(8))
+    assert sorted(levels) == list(range(1, 32)), "transitions of an ideal ramp"
+    near(levels[1], 2.0, 1e-12, "first transition")
+    near(levels[31], 62.0, 1e-12, "last transition")
+    raises(lambda: transitions(inputs[::-1], ideal_codes(8)), "a falling ramp")
+    raises(lambda: transitions(inputs[:-1], ideal_codes(8)), "unequal lists")
+    codes = ideal_codes(8)
+    codes[9] = -1
+    raises(lambda: transitions(inputs, codes), "an invalid conversion")
+
+
+def check_linearity():
+    inputs = [(k + 0.5) * 0.01 for k in range(6400)]
+    offset, gain, inl = linearity(transitions(inputs, channel_codes(inputs)))
+    near(offset, 0.0, 0.01, "offset error of an ideal channel")
+    near(gain, 0.0, 0.01, "gain error of an ideal channel")
+    near(inl, 0.0, 0.01, "inl of an ideal channel")
+    offset, gain, inl = linearity(transitions(inputs, channel_codes(inputs, gain=1.025)))
+    near(gain, 0.8, 0.01, "gain error of a channel 2.5% high")
+    near(offset, 0.0, 0.01, "offset error of a channel 2.5% high")
+    offset, gain, inl = linearity(transitions(inputs, channel_codes(inputs, gain=0.95)))
+    near(gain, -1.6, 0.01, "gain error of a channel 5% low")
+    offset, gain, inl = linearity(transitions(inputs, channel_codes(inputs, offset_mv=0.6)))
+    near(offset, 0.3, 0.01, "offset error of a channel reading 0.6 mV high")
+    near(gain, 0.0, 0.01, "gain error of a channel with an offset")
+    offset, gain, inl = linearity(transitions(inputs, channel_codes(inputs, offset_mv=-0.6)))
+    near(offset, -0.3, 0.01, "offset error of a channel reading 0.6 mV low")
+    _, _, inl = linearity(transitions(inputs, channel_codes(inputs, bend_mv=0.5)))
+    assert 0.1 < inl < 0.25, f"inl {inl:.3f} of a 0.25 LSB bow"
+    raises(lambda: linearity({1: 2.0, 2: 4.0}), "two transitions")
+
+
+def check_figure():
+    text = "note\nstep_spread_pct = 3.25\nmissing_codes = 0\n"
+    near(figure(text, "step_spread_pct"), 3.25, 1e-12, "figure")
+    assert figure(text, "missing_codes") == 0
+    raises(lambda: figure(text, "reversals"), "a missing figure")
+    raises(lambda: figure("reversals = two\n", "reversals"), "a garbled figure")
+    raises(lambda: figure("reversals = 1\nreversals = 0\n", "reversals"), "a figure given twice")
+
+
 def check_code_difference():
     assert code_difference([3, 5, 7], [3, 4, 7]) == 1
     assert code_difference([3, 4, 7], [3, 5, 9]) == 2
@@ -283,6 +339,9 @@ if __name__ == "__main__":
         ("wake time", check_wake),
         ("missing and garbled records", check_record_faults),
         ("dnl", check_dnl),
+        ("transition levels", check_transitions),
+        ("offset, gain error and inl", check_linearity),
+        ("figure lines", check_figure),
         ("code difference", check_code_difference),
         ("conversion lines", check_conversion_lines),
         ("model ideal transfer", check_model_ideal),

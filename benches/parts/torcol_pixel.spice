@@ -17,7 +17,12 @@ XMRST    PHOTODIODE reset_n  VDD       VDD  sg13_lv_pmos w=0.3u  l=0.13u ng=1
 * -----------------------------------------------------------------------------
 
 XDPD     VSS       PHOTODIODE dantenna l=2u w=2u                 $ junction, 4 um2
-XCPD     PHOTODIODE VSS      cap_cmim  w=2u l=2u                 $ 6 fF, sets the charge gain
+* The photodiode floats between resets, so every simulator step leaves its
+* charge error on it. With 6 fF of MIM the device charges of the follower
+* gate, the reset drain and the junction dominated the node, and its column
+* steps moved by up to 0.3 mV with the step sequence at any tolerance. The
+* MIM now carries most of the node's charge.
+XCPD     PHOTODIODE VSS      cap_cmim  w=6.3u l=6.3u             $ 60 fF, dominates the floating node
 
 * -----------------------------------------------------------------------------
 * Readout

@@ -22,7 +22,7 @@ AIN      [CLK ready TEST COMP] [clk_d pwr_on_d test_d comp_d]  sequencer_in
 * signoff puts the project root in for $ROOT and links the compiled model
 * into the run folder, so the deck runs in a clone at any path.
 *
-* The output delay exceeds the decks' 0.2 ns step limit, so d_cosim never
+* The output delay exceeds the decks' 0.3 ns step limit, so d_cosim never
 * cuts short a step that Icarus has already run. At 10 ps it could, and a
 * rejected retry after a PWR_ON fall stopped the wake deck at reltol 1e-3
 * with a time reversal.
@@ -31,7 +31,7 @@ ASAR     [clk_d pwr_on_d test_d comp_d]
 +        [az_n_d clamp_n_d hold_n_d ph1_d ph2_d latch_d testsel_d pixrst_n_d
 +         b4_d b3_d b2_d b1_d b0_d code4_d code3_d code2_d code1_d code0_d valid_d]
 +        sequencer_rtl
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/torcol_sar_cosim.vvp"] delay=0.3n
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/torcol_sar_cosim.vvp"] delay=0.4n
 
 * -----------------------------------------------------------------------------
 * Output bridges
