@@ -76,9 +76,19 @@ crossings: rtl layout
 # Sign-off
 # -----------------------------------------------------------------------------
 
+# Every configuration runs at once, each into its own log, so the drawn
+# blocks' sign-off shares the cores with the channel's rather than waiting
+# for it. The logs are printed whole once all have ended.
 test: rtl layout check
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff.$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff.$$name.log; \
 	done; exit $$status
 
 clean:

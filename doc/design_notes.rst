@@ -1130,3 +1130,180 @@ reltol 1e-4 for itself. In the clean-clone CI run of commit cb2f4b8 it read
 no reversal. The ramp and the agreement bench, which runs the same deck,
 each take about twice as long (1586 s and 1636 s at typical), and that CI
 run took 52.5 minutes.
+
+32. Ramp steps and the bench photodiode
+=======================================
+
+Section 31 paid for the ramp's column steps with reltol 1e-4. Runs of the
+bench pixel alone showed that the tolerance was not the cause. Each run below
+drives the bench pixel and the bias with a 0.3 pF load on the column, at
+typical, with the ramp's 37 hits from the hit table, and reads the column at
+19.5 and 89.5 ns into each conversion as the ramp deck does. The scratch deck
+was generated in a scratch folder and is not part of the project. The hit
+window sat at 35 ns before the conversion start, as in the channel decks, or
+at 95 ns after it, just after HOLD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photodiode MIM
+     - Hit window
+     - Options
+     - Column steps (mV)
+     - Spread
+   * - 6 fF
+     - -35 ns
+     - reltol 1e-3
+     - 0.991 to 1.008
+     - 0.86%
+   * - 6 fF
+     - -35 ns
+     - reltol 1e-4
+     - 0.689 to 1.349
+     - 34.9%
+   * - 6 fF
+     - -35 ns
+     - reltol 1e-5
+     - 0.936 to 1.073
+     - 7.3%
+   * - 6 fF
+     - +95 ns
+     - reltol 1e-3
+     - 1.008 to 1.020
+     - 2.0%
+   * - 6 fF
+     - +95 ns
+     - reltol 1e-5
+     - 0.978 to 1.092
+     - 9.2%
+   * - 6 fF
+     - -35 ns
+     - reltol 1e-3, chgtol 1e-16
+     - 0.970 to 1.045
+     - 4.5%
+   * - 6 fF
+     - -35 ns
+     - reltol 1e-4, chgtol 1e-18
+     - 0.997 to 1.023
+     - 2.3%
+   * - 60 fF
+     - -35 ns
+     - reltol 1e-3, 0.2 or 0.05 ns step, reltol 1e-4
+     - 0.969 to 1.025, equal within 1 uV in all three
+     - 3.1%
+
+With 6 fF the photodiode's reset level after each PIXRST pulse moved by up
+to 0.9 mV from one conversion to the next at reltol 1e-4, while the hit's
+own drop rose smoothly. The photodiode floats from the end of one reset to
+the next. Its charge is held by 6 fF of MIM beside comparable charges of the
+follower's gate, the reset device's drain and the junction, so the charge
+error of every step stays on the node, and its sum depends on the step
+sequence at any tolerance. Moving the hit to just after HOLD did not help,
+since the node floats for the same 160 ns. A tighter charge tolerance
+helped only at reltol 1e-4 and cost 2.4 to 3 times the CPU of the convert
+deck (385 and 490 s against 161 s).
+
+With 60 fF of MIM on the photodiode the steps no longer depend on the step
+sequence, and their remaining tilt came from the hit table, which had been
+fitted to the 6 fF pixel. ``benches/calibrate_hits.py`` now sweeps hits of
+0.1 to 3.6 uA and was run again. The same pixel-alone runs at reltol 1e-3
+then read spreads of 0.66%, 1.16% and 0.27% at typical, slow and fast.
+
+The column still moves at both sample instants, by 60 to 250 uV in the
+10 ns after the signal sample and 55 to 120 uV after the reset sample. That
+tail is the same in every conversion for a given step and scales with it,
+so it shifts all steps alike and does not spread them. The hit window
+therefore stays 35 ns before the conversion start.
+
+``signoff sim`` of the ramp deck on the channel with the extracted core at
+typical and reltol 1e-3, before the option change of section 33, read a
+spread of 3.26% with every code from 8 to 23 present and no reversal, in
+981 s of CPU.
+
+33. Truncation tolerance with the XSPICE elements
+=================================================
+
+ngspice holds the truncation tolerance (trtol) of the whole circuit at 1,
+against the usual 7, whenever a deck holds XSPICE elements, and the channel
+decks hold the co-simulated sequencer and its bridges. ``set xtrtol=7``
+restores the usual value. Section 28 had compared the option on the convert
+deck and rejected it, because the column steps moved by up to 0.22 mV and a
+code changed. Those moves were the photodiode's step-sequence error of
+section 32. The runs below are scratch copies of the convert deck of
+``signoff sim signoff/torcol.toml convert --corner typical`` on the
+extracted core with the 60 fF photodiode, run side by side with other
+simulations, so their CPU times carry some of that load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU
+     - Column steps (mV)
+     - code_error
+   * - trtol 1, 0.2 ns (as before)
+     - 161 s
+     - 12.033, 24.859, 38.721, 52.662, 69.730
+     - 0
+   * - xtrtol 7, 0.2 ns
+     - 99 s
+     - 12.029, 24.860, 38.710, 52.645, 69.742
+     - 0
+   * - xtrtol 7, 0.3 ns
+     - 84 s
+     - 12.023, 24.857, 38.713, 52.641, 69.740
+     - 0
+   * - xtrtol 7, 0.5 ns
+     - 84 s
+     - 12.018, 24.858, 38.743, 52.681, 69.783
+     - 1
+   * - xtrtol 7, 1 ns
+     - 75 s
+     - 12.011, 24.863, 38.705, 52.617, 69.714
+     - 0
+   * - xtrtol 7, 0.2 ns, reltol 1e-4
+     - 191 s
+     - 12.034, 24.862, 38.714, 52.662, 69.754
+     - 0
+
+Every setting keeps the column steps within 0.05 mV of the reltol 1e-4 run.
+The code error at 0.5 ns is the fourth input, 52.68 mV, read as 27. The
+channel reads about 0.66 LSB high there (section 34), so that input lies
+close to the 27 transition in every run, and the small move decides it. The
+channel decks with XSPICE elements (convert, injection, ramp, tester and
+wake) now set ``xtrtol=7`` in their control section and take a 0.3 ns
+maximum step. The d_cosim output delay rose from 0.3 to 0.4 ns to stay
+above that step (section 15).
+
+The benches compared before and after the change at typical, each with the
+same stimulus, gave the figures below. CPU times are from run folder time
+stamps on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (trtol 1, 0.2 ns)
+     - After (xtrtol 7, 0.3 ns)
+   * - convert
+     - codes 6, 12, 19, 26, 31, code_error 0
+     - codes 6, 12, 19, 26, 31, code_error 0, steps within 0.03 mV
+   * - tester
+     - codes 4, 12, 20, 28, step_error 0, 377 s
+     - codes 4, 12, 20, 28, step_error 0, 229 s
+   * - injection
+     - residual 0.0616 LSB, node gain 2.2714 per volt, 147 s
+     - residual 0.0615 LSB, node gain 2.2707 per volt, 84 s
+   * - ramp
+     - spread 3.26%, no missing code, no reversal, 981 s
+     - spread 4.60%, no missing code, no reversal, code_diff 0, 646 s
+   * - wake
+     - inputs 3.37 to 3.71 mV, wake_ns 250, 860 s
+     - inputs within 0.015 mV of the run before, wake_ns 900, 544 s
+
+The ramp's inputs moved by at most 0.037 mV and typically by 0.01 mV, and
+its spread rose because single steps scatter by about that much. The wake
+deck still used the hit charge factor of the 6 fF photodiode, so its inputs
+of 3.4 to 3.7 mV lay near the channel's code 2 transition, and the first
+conversion of three wakes read 2 instead of 1 with inputs of 3.66 mV. Its
+figure is compared again with mid-code inputs in section 35.

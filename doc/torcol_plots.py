@@ -78,8 +78,7 @@ LINE = re.compile(r"^input (\S+) mV transistors (-?\d+) model (-?\d+)$", re.MULT
 def agreement(run, label):
     figure, panels = plt.subplots(1, 3, figsize=SIZE, sharey=True)
     for panel, corner in zip(panels, CORNERS):
-        rows = LINE.findall(read(os.path.join(run, "spec", "agreement", corner,
-                                              "command.log")))
+        rows = LINE.findall(read(os.path.join(run, "spec", "ramp", corner, "command.log")))
         if len(rows) != 32:
             sys.exit(f"torcol_plots.py: {len(rows)} ramp conversions at {corner}")
         inputs = [float(level) for level, _, _ in rows]
@@ -91,7 +90,7 @@ def agreement(run, label):
         panel.set_xlabel("Column step (mV)")
     panels[0].set_ylabel("Code")
     panels[0].legend(fontsize=7)
-    save(figure, "torcol_agreement.png", f"agreement bench, extracted core, {label}")
+    save(figure, "torcol_agreement.png", f"ramp bench, extracted core, {label}")
 
 
 # -----------------------------------------------------------------------------
