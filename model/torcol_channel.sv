@@ -11,6 +11,7 @@
 
 module torcol_front_end #(
   parameter real GAIN     = 4.0,        // OTA output step over column step
+  parameter real MEMORY   = 0.0,        // share of the last output lost at HOLD
   parameter real DIVISION = 0.55,       // comparator node over OTA output
   parameter real OFFSET   = 0.0,        // comparator node at zero input
   parameter real TAU      = 5.0,        // amplify settling time constant
@@ -35,7 +36,7 @@ module torcol_front_end #(
 
   real input_now, input_sampled;
   real output_now, output_target, output_time, output_clamped;
-  real node_held, node;
+  real swing, swing_last, node_held, node;
   real power_time;
   logic sample_valid;
 
@@ -67,12 +68,16 @@ module torcol_front_end #(
     output_target  = 0.0;
     output_time    = 0.0;
     output_clamped = 0.0;
+    swing_last     = 0.0;
     node_held      = 0.0;
     power_time     = 0.0;
     sample_valid   = 1'b0;
   end
 
-  always @(posedge pwr_on) power_time = $realtime;
+  always @(posedge pwr_on) begin
+    power_time = $realtime;
+    swing_last = 0.0;
+  end
 
   // AZ tracks the input on Cs and holds the OTA in unity gain, so the
   // sample is the input at the moment AZ opens.
@@ -100,9 +105,13 @@ module torcol_front_end #(
     output_clamped = output_now;
   end
 
+  // The OTA output at HOLD falls short by MEMORY times the previous
+  // conversion's output, an amplifier memory that the slow corner shows.
   always @(negedge hold) begin
     advance();
-    node_held = DIVISION * (output_now - output_clamped) + OFFSET;
+    swing      = output_now - output_clamped - MEMORY * swing_last;
+    swing_last = swing;
+    node_held  = DIVISION * swing + OFFSET;
   end
 
   always @(negedge pwr_on) sample_valid = 1'b0;
@@ -127,6 +136,7 @@ endmodule
 
 module torcol_channel #(
   parameter real GAIN     = 4.0,
+  parameter real MEMORY   = 0.0,
   parameter real DIVISION = 0.55,
   parameter real OFFSET   = 0.0,
   parameter real TAU      = 5.0,
@@ -170,6 +180,7 @@ module torcol_channel #(
 
   torcol_front_end #(
     .GAIN     (GAIN),
+    .MEMORY   (MEMORY),
     .DIVISION (DIVISION),
     .OFFSET   (OFFSET),
     .TAU      (TAU),

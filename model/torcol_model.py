@@ -11,8 +11,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa: E402
                                conversion_levels, conversions, dnl, figure,
-                               gain_division_offset, linearity, read_record,
-                               time_constant, transitions, wake_time)
+                               gain_memory_division_offset, linearity,
+                               read_record, time_constant, transitions, wake_time)
 
 ROOT = os.getcwd()
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -134,14 +134,15 @@ def block_parameters(folder):
             name, value = line.split()
             times[name] = float(value)
     record = read_record(os.path.join(run, "blocks.txt"), RECORD)
-    first, second = times["first"], times["second"]
-    gain, division, offset = gain_division_offset(conversion_levels(record, first),
-                                                  conversion_levels(record, second))
+    first, second, third = times["first"], times["second"], times["third"]
+    gain, memory, division, offset = gain_memory_division_offset(
+        conversion_levels(record, first), conversion_levels(record, second),
+        conversion_levels(record, third))
     output = [p - n for p, n in zip(record["v(xcds.out_p)"], record["v(xcds.out_n)"])]
     tau = time_constant(record["time"], output, second + 45e-9, second + 89.5e-9)
-    steps = bit_steps(record, [second + 110e-9 + 20e-9 * bit for bit in range(5)])
+    steps = bit_steps(record, [third + 110e-9 + 20e-9 * bit for bit in range(5)])
     wake = wake_time(record, BIAS, times["power"], first - 10e-9, WAKE_FRACTION)
-    parameters = {"GAIN": gain, "DIVISION": division, "OFFSET": offset,
+    parameters = {"GAIN": gain, "MEMORY": memory, "DIVISION": division, "OFFSET": offset,
                   "TAU": tau * 1e9, "WAKE": wake * 1e9}
     for bit, step in zip((4, 3, 2, 1, 0), steps):
         parameters[f"STEP{bit}"] = step
@@ -149,7 +150,8 @@ def block_parameters(folder):
 
 
 def report(parameters):
-    units = {"GAIN": "V/V", "DIVISION": "V/V", "OFFSET": "V", "TAU": "ns", "WAKE": "ns"}
+    units = {"GAIN": "V/V", "MEMORY": "V/V", "DIVISION": "V/V", "OFFSET": "V", "TAU": "ns",
+             "WAKE": "ns"}
     for name, value in parameters.items():
         print(f"model parameter {name} {value:.6g} {units.get(name, 'V')}")
 

@@ -7,6 +7,7 @@
 module torcol_model_bench;
 
   parameter real GAIN     = 4.0;
+  parameter real MEMORY   = 0.0;
   parameter real DIVISION = 0.55;
   parameter real OFFSET   = 0.0;
   parameter real TAU      = 5.0;
@@ -27,6 +28,7 @@ module torcol_model_bench;
 
   torcol_channel #(
     .GAIN     (GAIN),
+    .MEMORY   (MEMORY),
     .DIVISION (DIVISION),
     .OFFSET   (OFFSET),
     .TAU      (TAU),

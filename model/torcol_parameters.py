@@ -64,7 +64,7 @@ def difference(record, positive, negative, time):
 
 
 # -----------------------------------------------------------------------------
-# Core gain, division and offset
+# Core gain, memory, division and offset
 # -----------------------------------------------------------------------------
 
 def conversion_levels(record, start):
@@ -76,18 +76,31 @@ def conversion_levels(record, start):
     return column, output, node
 
 
-def gain_division_offset(low, high):
-    """GAIN, DIVISION and OFFSET from two conversions' (column, output, node)."""
-    column_low, output_low, node_low = low
-    column_high, output_high, node_high = high
-    if abs(column_high - column_low) < 1e-3:
-        raise RecordError("the two column steps are less than 1 mV apart")
-    if abs(output_high - output_low) < 1e-3:
-        raise RecordError("the OTA output did not move between the conversions")
-    gain = (output_high - output_low) / (column_high - column_low)
-    division = (node_high - node_low) / (output_high - output_low)
-    offset = node_low - gain * division * column_low
-    return gain, division, offset
+def gain_memory_division_offset(first, second, third):
+    """GAIN, MEMORY, DIVISION and OFFSET from three conversions' (column, output, node).
+
+    Each conversion's OTA output falls short by MEMORY times the output of
+    the conversion before it. The first conversion follows a long AZ and so
+    has no output before it. The third repeats the second's column step, so
+    the two differ by the memory alone.
+    """
+    (column_0, output_0, node_0), (column_1, output_1, node_1), (column_2, output_2, _) = (
+        first, second, third)
+    if abs(column_1 - column_0) < 1e-3:
+        raise RecordError("the first two column steps are less than 1 mV apart")
+    if abs(output_1 - output_0) < 1e-3:
+        raise RecordError("the OTA output did not move between the first two conversions")
+    if abs(column_2 - column_1) > 0.1 * abs(column_1 - column_0):
+        raise RecordError("the third column step does not repeat the second")
+    # G (c1 - c0) - M o0 = o1 - o0 and G (c2 - c1) - M (o1 - o0) = o2 - o1
+    a, b, c = column_1 - column_0, -output_0, output_1 - output_0
+    d, e, f = column_2 - column_1, -(output_1 - output_0), output_2 - output_1
+    determinant = a * e - b * d
+    gain = (c * e - b * f) / determinant
+    memory = (a * f - c * d) / determinant
+    division = (node_1 - node_0) / (output_1 - output_0)
+    offset = node_0 - gain * division * column_0
+    return gain, memory, division, offset
 
 
 # -----------------------------------------------------------------------------

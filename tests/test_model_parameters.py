@@ -18,8 +18,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import torcol_model  # noqa: E402
 from torcol_parameters import (RecordError, bit_steps, code_difference,  # noqa: E402
                                conversion_levels, conversions, dnl, figure,
-                               gain_division_offset, linearity, read_record,
-                               time_constant, transitions, wake_time)
+                               gain_memory_division_offset, linearity,
+                               read_record, time_constant, transitions, wake_time)
 
 NAMES = ["v(col)", "v(cmpp)", "v(cmpn)", "v(xcds.out_p)", "v(xcds.out_n)",
          "v(vbn)", "v(vbp)"]
@@ -29,49 +29,61 @@ torcol_model.ROOT = ROOT
 # -----------------------------------------------------------------------------
 # Synthetic block record
 # -----------------------------------------------------------------------------
-# Two conversions at 100 and 300 ns with column steps of 8 and 56 mV at
-# 45 ns into each. The OTA output follows GAIN 3.9 with a 6 ns time
+# Three conversions at 100, 300 and 500 ns with column steps of 8, 56 and
+# 56 mV at 45 ns into each, held until 165 ns. The OTA output follows GAIN
+# 3.9 less MEMORY times the previous conversion's output with a 6 ns time
 # constant, the node DIVISION 0.6 of it plus 2 mV of offset once HOLD opens
 # at 90 ns. Five DAC steps of -16, -8, -4, -2 and -1 units of 4.68 mV
-# follow at 110 ns and every 20 ns after in the second conversion. The bias
+# follow at 110 ns and every 20 ns after in the third conversion. The bias
 # nodes rise with a 20 ns time constant from 10 ns.
 
-GAIN, DIVISION, OFFSET, TAU = 3.9, 0.6, 2e-3, 6e-9
+GAIN, MEMORY, DIVISION, OFFSET, TAU = 3.9, 4e-3, 0.6, 2e-3, 6e-9
 UNIT = 4.68e-3
 STEPS = [-16 * UNIT, -8 * UNIT, -4 * UNIT, -2 * UNIT, -1 * UNIT]
-STARTS = (100e-9, 300e-9)
-LEVELS = (8e-3, 56e-3)
+STARTS = (100e-9, 300e-9, 500e-9)
+LEVELS = (8e-3, 56e-3, 56e-3)
 BIAS_TAU = 20e-9
 
 
-def output_at(t):
-    for start, level in zip(STARTS, LEVELS):
+def targets(memory):
+    """Settling target of each conversion's OTA output."""
+    found, previous = [], 0.0
+    for level in LEVELS:
+        target = GAIN * level - memory * previous
+        found.append(target)
+        previous = target * (1 - math.exp(-44.5e-9 / TAU))
+    return found
+
+
+def output_at(t, memory=MEMORY):
+    for start, target in zip(STARTS, targets(memory)):
         if start + 20e-9 <= t < start + 200e-9:
             step = start + 45e-9
             if t < step:
                 return 0.0
             settled = min(t, start + 90e-9)
-            return GAIN * level * (1 - math.exp(-(settled - step) / TAU))
+            return target * (1 - math.exp(-(settled - step) / TAU))
     return 0.0
 
 
-def node_at(t):
-    for index, (start, level) in enumerate(zip(STARTS, LEVELS)):
-        if start + 90e-9 <= t < start + (200e-9 if index == 0 else 300e-9):
-            node = DIVISION * output_at(start + 89.99e-9) + OFFSET
-            if index == 1:
+def node_at(t, memory=MEMORY):
+    last = len(STARTS) - 1
+    for index, start in enumerate(STARTS):
+        if start + 90e-9 <= t < start + (200e-9 if index < last else 300e-9):
+            node = DIVISION * output_at(start + 89.99e-9, memory) + OFFSET
+            if index == last:
                 for bit, step in enumerate(STEPS):
                     if t >= start + 110e-9 + 20e-9 * bit:
                         node += step
             return node
         if start + 30e-9 <= t < start + 90e-9:
-            return DIVISION * output_at(t)
+            return DIVISION * output_at(t, memory)
     return 0.0
 
 
 def column_at(t):
     for start, level in zip(STARTS, LEVELS):
-        if start + 45e-9 <= t < start + 95e-9:
+        if start + 45e-9 <= t < start + 165e-9:
             return 0.5 + level
     return 0.5
 
@@ -80,14 +92,14 @@ def bias_at(t, final):
     return 0.0 if t < 10e-9 else final * (1 - math.exp(-(t - 10e-9) / BIAS_TAU))
 
 
-def write_record(path, stop=520e-9, names=NAMES, garble=False):
+def write_record(path, stop=720e-9, names=NAMES, garble=False, memory=MEMORY):
     samples = int(round(stop / GRID)) + 1
     with open(path, "w") as handle:
         handle.write(" ".join(["time", *names]) + "\n")
         for k in range(samples):
             t = k * GRID
-            out = output_at(t)
-            node = node_at(t)
+            out = output_at(t, memory)
+            node = node_at(t, memory)
             values = {"v(col)": column_at(t), "v(cmpp)": 0.3 + node / 2,
                       "v(cmpn)": 0.3 - node / 2, "v(xcds.out_p)": 0.6 + out / 2,
                       "v(xcds.out_n)": 0.6 - out / 2, "v(vbn)": bias_at(t, 0.43),
@@ -120,23 +132,35 @@ def raises(call, what):
 # Checks
 # -----------------------------------------------------------------------------
 
-def check_gain_division_offset():
+def levels(data):
+    return [conversion_levels(data, start) for start in STARTS]
+
+
+def check_gain_memory_division_offset():
     with tempfile.TemporaryDirectory() as folder:
-        data = record(folder)
-        low = conversion_levels(data, STARTS[0])
-        high = conversion_levels(data, STARTS[1])
-        gain, division, offset = gain_division_offset(low, high)
+        gain, memory, division, offset = gain_memory_division_offset(*levels(record(folder)))
         near(gain, GAIN, 0.01, "gain")
+        near(memory, MEMORY, 0.2e-3, "memory")
         near(division, DIVISION, 0.002, "division")
         near(offset, OFFSET, 0.05e-3, "offset")
-        swapped = gain_division_offset(high, low)
-        near(swapped[0], GAIN, 0.01, "gain with the conversions swapped")
-        near(swapped[2], OFFSET, 0.05e-3, "offset with the conversions swapped")
 
 
-def check_equal_steps_fail():
-    raises(lambda: gain_division_offset((0.01, 0.04, 0.02), (0.0105, 0.05, 0.03)),
-           "two column steps 0.5 mV apart")
+def check_memory_both_signs():
+    with tempfile.TemporaryDirectory() as folder:
+        for memory in (-MEMORY, 2 * MEMORY, 0.0):
+            found = gain_memory_division_offset(*levels(record(folder, memory=memory)))
+            near(found[0], GAIN, 0.01, f"gain with a memory of {memory:g}")
+            near(found[1], memory, 0.2e-3, f"memory of {memory:g}")
+
+
+def check_unequal_steps_fail():
+    first, second, third = (0.008, 0.031, 0.018), (0.056, 0.218, 0.127), (0.056, 0.217, 0.126)
+    raises(lambda: gain_memory_division_offset((0.0555, 0.2, 0.1), second, third),
+           "first two column steps 0.5 mV apart")
+    raises(lambda: gain_memory_division_offset(first, second, (0.032, 0.12, 0.07)),
+           "a third step that does not repeat the second")
+    raises(lambda: gain_memory_division_offset(first, (0.056, 0.0315, 0.02), third),
+           "an OTA output that did not move")
 
 
 def check_time_constant():
@@ -162,7 +186,7 @@ def check_time_constant_doubled():
 def check_bit_steps():
     with tempfile.TemporaryDirectory() as folder:
         data = record(folder)
-        found = bit_steps(data, [STARTS[1] + 110e-9 + 20e-9 * bit for bit in range(5)])
+        found = bit_steps(data, [STARTS[2] + 110e-9 + 20e-9 * bit for bit in range(5)])
         for bit, (value, expected) in enumerate(zip(found, STEPS)):
             near(value, expected, 1e-6, f"step of bit {4 - bit}")
 
@@ -323,6 +347,18 @@ def check_model_swapped_dac():
         assert dnl(codes, 8) >= 1, "dnl of a DAC of swapped sign"
 
 
+def check_model_memory():
+    with tempfile.TemporaryDirectory() as folder:
+        inputs = [1.0, 59.0, 31.0, 30.5]
+        assert model_run(folder, inputs, {}) == [0, 29, 15, 15], "codes without memory"
+        codes = model_run(folder, inputs, {"MEMORY": 0.03})
+        assert codes == [0, 29, 14, 14], f"codes {codes} with a memory of 0.03"
+        codes = model_run(folder, inputs, {"MEMORY": -0.03})
+        assert codes == [0, 29, 16, 15], f"codes {codes} with a memory of -0.03"
+        codes = model_run(folder, inputs, {"MEMORY": 0.06})
+        assert codes[2] == 13, f"codes {codes} with a memory of 0.06"
+
+
 def check_model_wake():
     with tempfile.TemporaryDirectory() as folder:
         codes = model_run(folder, [31.0, 31.0, 31.0], {"WAKE": 400.0})
@@ -331,8 +367,9 @@ def check_model_wake():
 
 if __name__ == "__main__":
     sys.exit(checks.run([
-        ("gain, division and offset", check_gain_division_offset),
-        ("equal column steps fail", check_equal_steps_fail),
+        ("gain, memory, division and offset", check_gain_memory_division_offset),
+        ("memory of both signs", check_memory_both_signs),
+        ("unequal column steps fail", check_unequal_steps_fail),
         ("time constant both ways", check_time_constant),
         ("time constant of 12 ns", check_time_constant_doubled),
         ("DAC bit steps", check_bit_steps),
@@ -347,5 +384,6 @@ if __name__ == "__main__":
         ("model ideal transfer", check_model_ideal),
         ("model with a missing MSB unit", check_model_missing_unit),
         ("model with the DAC sign swapped", check_model_swapped_dac),
+        ("model memory", check_model_memory),
         ("model wake", check_model_wake),
     ]))
