@@ -388,11 +388,13 @@ blocks with the clock buffer and 42.7 nA at the IBIAS pin.
 7. Transfer and linearity
 =========================
 
-The model bench takes the CDS gain, the comparator node's division, the
-offset, the amplify time constant, each DAC bit's step and the wake time from
-one run of the extracted core with the bias, DAC and comparator at each
-corner. The table below gives the parameters that the CI run of commit cb2f4b8
-extracted.
+The model bench takes the CDS gain, the amplifier's memory of the previous
+conversion, the comparator node's division, the offset, the amplify time
+constant, each DAC bit's step and the wake time from one run of the
+extracted core with the bias, DAC and comparator at each corner. The table
+below gives the parameters that the CI run of commit cb2f4b8 extracted,
+before the block run followed the sequencer's CMFB phases and took the
+memory. Design notes section 32 gives the parameters since then.
 
 .. list-table::
    :header-rows: 1

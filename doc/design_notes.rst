@@ -1130,3 +1130,192 @@ reltol 1e-4 for itself. In the clean-clone CI run of commit cb2f4b8 it read
 no reversal. The ramp and the agreement bench, which runs the same deck,
 each take about twice as long (1586 s and 1636 s at typical), and that CI
 run took 52.5 minutes.
+
+32. Model against the transistors at slow
+=========================================
+
+On the ramp with the 6 fF bench photodiode, 15 of the 32 codes at slow read
+one lower on the transistors than on the model, while typical and fast
+agreed. With the 60 fF photodiode and xtrtol 7, ``signoff sim
+signoff/torcol.toml ramp`` read code_diff 0 at slow (574 s of CPU) and at
+typical (631 s). The ramp's column steps now lie 0.04 to 0.1 mV above even
+values or 1 mV from a transition, so its codes no longer show the term.
+
+The term was sought on scratch copies of the slow ramp deck with 7 to 12
+conversions, 150 to 200 s of CPU each, that save the column, the OTA
+outputs, the comparator nodes, the phases and the comparator's inner nodes.
+Each compares the comparator node 9.5 ns after HOLD opens with the model's
+held node from the measured column step, and each decision with the node
+just before its LATCH edge. Some copies replace the bench pixel by a 50 Ohm
+column source with the same steps, and one runs a copy of the sequencer
+without CMFB phase pulses in the SAR cycles. The table below gives the
+largest difference of the model's held node from the transistors' in these
+runs, before and after the fixes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Model as built
+     - Phases as the sequencer
+     - Phases and memory
+   * - Slow, bench pixel, steps of 8 to 56 mV
+     - +0.75 to +1.44 mV
+     - 0.00 to +0.38 mV
+     - within 0.06 mV
+   * - Slow, stiff column, 8.5 to 56.5 mV in mixed order
+     - up to 1.64 mV
+     - up to 0.70 mV
+     - within 0.25 mV
+   * - Typical, bench pixel and stiff column, 16 to 56.5 mV
+     - -0.03 to -0.88 mV
+     - within 0.13 mV
+     - within 0.12 mV
+   * - Fast, stiff column, 8.5 to 56.5 mV in mixed order
+     - -0.42 to -1.44 mV
+     - not run
+     - within 0.14 mV
+
+The held node falls by about 2.26 mV per mV of column step, so 1.44 mV is
+0.64 mV at the input, 0.32 LSB. The failures and fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's held node read 0.75 to 1.44 mV above the transistors'
+       at slow and up to 0.88 mV below at typical.
+     - The block run's CMFB phases ran 10 ns later than the sequencer's,
+       with a 2 ns PH2 pulse at 70 ns, so the OTA output at HOLD stood at
+       another point of its recovery from a phase kick than in the
+       channel. Its first conversion's column also fell back 5 ns after
+       HOLD and 4.5 ns before the node was read, and a channel run with
+       such a column moved a 56 mV held node by 0.45 mV in that time.
+       The gain read 3.878 at slow and 3.838 at typical, against 3.864 and
+       3.865 with the sequencer's phases.
+     - ``model/torcol_blocks.sp`` drives the phases as the sequencer does,
+       PH1 from the start of each conversion and no pulse in the cycle
+       before HOLD, and holds each column step until the next hit window.
+   * - At slow the held node after a 56.5 mV conversion read 0.53 mV lower
+       than after an 8.5 mV conversion, at 8.5 and at 56.5 mV alike. At
+       typical the difference was 0.014 mV.
+     - The OTA output at HOLD falls short by 0.35% of the previous
+       conversion's output at slow. The output had returned to its rest
+       level before the next AZ in these runs, so the memory lies in the
+       amplifier and not in its sampled state. Its mechanism is not shown.
+     - The model takes MEMORY from a third block-run conversion that
+       repeats the second's 56 mV step (0.0035 at slow, 0.0001 at typical
+       and below 0.00001 at fast), and each held swing loses MEMORY times
+       the one before it.
+   * - The block run's bias wake read 180, 250 and 210 ns at typical, slow
+       and fast.
+     - Its CMFB phases toggled from power-on, while the sequencer holds
+       both closed in power-down and through the first wake cycles, and
+       every phase edge kicks VBN.
+     - Both phases stay closed until 110 ns. The wake then reads 160, 160
+       and 100 ns.
+
+The model with the fixes follows the bench pixel runs within 0.06 mV and
+the stiff column runs within 0.25 mV, so the column at its sample is not a
+term of this size.
+
+The decisions show a second term that the model lacks at every corner. The
+table below gives the decisions that went against the sign of the node
+before the LATCH edge, all on a stiff column held until 155 ns, so that the
+OTA output stood at about four times the step during bits 4 to 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bit, phase edge at LATCH
+     - OTA output
+     - Node before LATCH, decision 0
+     - Lowest node with decision 1
+   * - Slow, sequencer as built
+     - 2, PH1 falling
+     - 211 mV
+     - +0.137 mV
+     - none near
+   * - Slow, no phase pulses in the SAR cycles
+     - 2, none
+     - 212 mV
+     - +0.014, +0.168, +0.316 mV
+     - +0.620 mV
+   * - Typical, sequencer as built
+     - 2, PH1 falling
+     - 210 mV
+     - +0.328 mV
+     - none near
+   * - Typical, sequencer as built
+     - 3, PH2 falling
+     - 173 mV
+     - +0.084, +0.471 mV
+     - none near
+
+A bench pixel run at slow gave one more, +0.76 mV against a 0 at bit 2
+with 214 mV at the OTA output. Two effects add. When LATCH rises, the tail
+lifts both comparator nodes by about 11 mV, and their difference falls by
+up to 0.85 mV within 0.4 ns, before the pair has decided. At slow the mean
+shift over the first 1.5 ns, less 0.09 of the node before the edge, went
+from +0.36 mV with 18.7 mV held to -0.35 mV with 127 mV held, and the runs
+do not separate the held level from the DAC code that balances it. The CMFB
+phase pulses of the SAR cycles also left the node 0.47 mV lower before the
+bit 2 edge at slow with 211 mV at the OTA output, and the PH1 pulse ends at
+that edge. The comparator's threshold thus lies about 0.3 to 0.8 mV above
+zero near full scale, 0.1 to 0.2 LSB, at slow and at typical, and the
+channel reads low there. The comparator, the DAC and Cc are being resized
+for the gain error of review finding R24, so the model does not take this
+term yet. A sequencer with no phase edge at a LATCH edge would remove the
+second effect, and it changes the CMFB refresh of every conversion.
+
+The table below gives the ramp bench before and after the fixes, one
+``signoff sim`` run each. The codes at slow and typical did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code_diff before, after
+     - Codes that differ before, after
+     - missing_codes, reversals
+     - step_spread_pct
+     - CPU before, after
+   * - Typical
+     - 0, 0
+     - none, none
+     - 0, 0
+     - 4.60%
+     - 631 s, 585 s
+   * - Slow
+     - 0, 0
+     - none, none
+     - 0, 0
+     - 3.79%
+     - 574 s, 584 s
+   * - Fast
+     - 1, 1
+     - 2, 4
+     - 0, 0
+     - 2.65%
+     - 510 s, 530 s
+
+At fast the transistors read 18 at 34.95 mV where the model reads 17, in
+both runs. The model as built also read 20 at 40.89 mV against 21, and
+after the fixes it reads one high at 42.85, 44.85 and 46.82 mV. There the
+model's residue at the deciding bit is +0.35 to +0.59 mV, and the
+transistors' held node lies within 0.14 mV of the model's, so these are the
+comparator's threshold near full scale above. The model as built held
+its node 0.4 to 1.4 mV low at fast, which hid that threshold at the top of
+the ramp, so model_agreement still holds at its limit of 1 at fast, until
+the model takes the threshold.
+
+The model bench read dnl_lsb 0.125 at typical, slow and fast, and
+gain_error_lsb 0.906, 0.423 and 1.086 against 0.707, 0.642 and 0.787 as
+built, since the gain it takes moved by +0.7%, -0.3% and +0.9%. With the
+DAC fault of ``tests/faults`` applied to a copy, dnl_lsb read 1 at typical.
+The block run simulates 1.22 us against 1.02 us, and the model bench takes
+33 to 41 s of CPU against 27 to 28 s.
