@@ -14,7 +14,7 @@
 .param clamp = 0
 .param hold  = 1
 .param kc    = 0.5
-.param vref  = 0.090
+.param vref  = 0.092
 .param tcds  = 59n
 
 * -----------------------------------------------------------------------------

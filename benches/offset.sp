@@ -9,7 +9,7 @@
 * Supplies and bias
 * -----------------------------------------------------------------------------
 
-.param vref     = 0.090
+.param vref     = 0.092
 .param t0       = 200n
 .param t1       = {t0+360n}
 .param dvcal    = 4m

@@ -103,7 +103,7 @@ LDCCM    c1_level  cmfb      1e9
 * Comparator node loads
 * -----------------------------------------------------------------------------
 
-VREF     vref      0         0.090
+VREF     vref      0         0.092
 XDAC     vdd 0 vref cmpp cmpn 0 0 0 0 0                      torcol_dac
 XCOMP    vdd 0 cmpp cmpn 0 comp comp_n                       torcol_comp
 

@@ -51,7 +51,7 @@ XMNH0  BOTN0  B0    VREF  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.1
 * -----------------------------------------------------------------------------
 * Every bit is made of whole units so the edge capacitance scales with the
 * weight. Unit 2u x 2u is 6.32 fF. With Cc floating after HOLD and the
-* drawn core's wiring on the comparator nodes, VREF of 90 mV makes one unit
+* drawn core's wiring on the comparator nodes, VREF of 92 mV makes one unit
 * one LSB.
 
 XCP4_0  TOPP  BOTP4  cap_cmim w=2u l=2u  $ unit, 0.5 % matching

@@ -68,7 +68,7 @@ The table below lists the pins of ``torcol_channel``.
      - 10 uA bias current from a PMOS source. PWR_ON low opens this input
    * - VREF
      - analog in
-     - DAC reference, 90 mV, decoupled on chip by 1.2 pF
+     - DAC reference, 92 mV, decoupled on chip by 1.2 pF
    * - COL
      - analog in
      - Pixel column. The channel sinks the column load current
@@ -126,7 +126,7 @@ their worst case) and fast (ff, 1.32 V, 85 C, passives at their best case).
      -
    * - VREF
      -
-     - 90 mV
+     - 92 mV
      -
    * - Column load
      -
@@ -201,6 +201,9 @@ run of commit cb2f4b8, with ``../shared`` beside it. Each line names its bench
 and the netlist it ran: M for the real-number model with parameters from block
 runs on the extracted core, S for schematics, E for the channel with the drawn
 core extracted (capacitance only) and the other blocks on their schematics.
+VREF was 90 mV in that run. At 92 mV the convert, injection, noise,
+stability, offset and model benches were run again with ``signoff sim`` at
+the corners that section 7 names, and the other rows were not.
 
 .. list-table::
    :header-rows: 1
@@ -391,8 +394,8 @@ blocks with the clock buffer and 42.7 nA at the IBIAS pin.
 The model bench takes the CDS gain, the comparator node's division, the
 offset, the amplify time constant, each DAC bit's step and the wake time from
 one run of the extracted core with the bias, DAC and comparator at each
-corner. The table below gives the parameters that the CI run of commit cb2f4b8
-extracted.
+corner. The table below gives the parameters from ``signoff sim`` runs of the
+model bench with VREF at 92 mV.
 
 .. list-table::
    :header-rows: 1
@@ -418,25 +421,79 @@ extracted.
      - 7.76 ns
      - 8.66 ns
    * - DAC steps on the comparator node, bit 4 to bit 0 (mV)
-     - 69.65, 34.82, 17.41, 8.705, 4.353
-     - 70.92, 35.46, 17.73, 8.866, 4.433
-     - 68.18, 34.09, 17.05, 8.526, 4.264
+     - 71.20, 35.60, 17.80, 8.899, 4.449
+     - 72.50, 36.25, 18.13, 9.063, 4.531
+     - 69.70, 34.85, 17.43, 8.715, 4.359
    * - Wake, bias nodes within 1% after PWR_ON
      - 180 ns
      - 250 ns
      - 210 ns
 
 The gain from column to comparator node is 2.228, 2.265 and 2.191, so one LSB
-of 2 mV moves the node by 4.46, 4.53 and 4.38 mV against a DAC unit of 4.35,
-4.43 and 4.26 mV. At slow the transistors' code transitions lie above the
-model's, and 15 of the 32 codes of the ramp differ by one, the transistor code
-being the lower. At typical and fast every code agrees.
+of 2 mV moves the node by 4.46, 4.53 and 4.38 mV against a DAC unit of 4.45,
+4.53 and 4.36 mV. In the CI run of commit cb2f4b8, with VREF at 90 mV, the
+transistors' code transitions at slow lay above the model's, and 15 of the
+32 codes of the ramp differed by one, the transistor code being the lower.
+At typical and fast every code agreed.
 
 The real-number model then converts a ramp of 256 column steps, 0.25 mV
-apart, across the full scale. The figure below shows its transfer at typical
-and its DNL at each corner.
+apart, across the full scale. The figure below, drawn from the CI run of
+commit cb2f4b8 at 90 mV, shows its transfer at typical and its DNL at each
+corner.
 
 .. image:: torcol_model_transfer.png
+
+The best-fit line through the ramp's code transitions gives the offset
+error, the gain error over the 32 codes of full scale and the INL, each
+counted positive where the channel reads high. The table below gives them
+at the sign-off corners and at the crossings of process, supply and
+passives, from ``signoff sim`` runs of the model bench with VREF at 92 mV.
+The ramp resolves 1/8 LSB, so the last line gives the gain error that the
+parameters give directly. It is no sign-off figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (LSB)
+     - Typical
+     - Slow
+     - Fast
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.08 V, -20 C, bcs
+     - ff, 1.32 V, 85 C, wcs
+   * - Offset error
+     - -0.125
+     - 0.000
+     - -0.125
+     - -0.014
+     - -0.011
+     - -0.154
+   * - Gain error at full scale
+     - 0.000
+     - 0.000
+     - 0.000
+     - -0.973
+     - 0.892
+     - -0.855
+   * - INL
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.049
+     - 0.060
+     - 0.063
+   * - Gain error from the parameters
+     - 0.05
+     - -0.01
+     - 0.17
+     - -0.90
+     - 0.91
+     - -0.69
+
+At the crossings the gain error reaches 0.9 to 1 LSB at full scale. It comes
+from the CDS stage's gain, which is 3.661 at ff and 1.08 V against 3.876 at
+ss, and from the part of the comparator nodes' capacitance that is MOS and
+wire and does not follow the MIM corner.
 
 The agreement bench converts the ramp bench's 32 inputs on transistors and
 on the model with that corner's parameters. The figure below shows both.

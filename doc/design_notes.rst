@@ -1130,3 +1130,337 @@ reltol 1e-4 for itself. In the clean-clone CI run of commit cb2f4b8 it read
 no reversal. The ramp and the agreement bench, which runs the same deck,
 each take about twice as long (1586 s and 1636 s at typical), and that CI
 run took 52.5 minutes.
+
+32. Channel gain over the corners
+=================================
+
+The comparator node's step for one input LSB read 2.4% above the DAC unit at
+typical, and the gain error moved with the passive corner. The model bench
+was added to ``crossings/torcol_crossings.toml`` and run with ``signoff sim``
+at the three sign-off corners and the three crossings, with VREF at 90 mV
+(model parameters from the extracted core with the schematic bias, DAC and
+comparator). The table below gives its figures. The last line is the gain
+error that the parameters give directly, (GAIN x DIVISION x 2 mV / STEP0 - 1)
+x 32. The ramp's figures carry its 0.25 mV input step, 1/8 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - ff, 1.08 V, 85 C, bcs
+     - ss, 1.08 V, -20 C, bcs
+     - ff, 1.32 V, 85 C, wcs
+   * - GAIN
+     - 3.838
+     - 3.878
+     - 3.814
+     - 3.661
+     - 3.876
+     - 3.809
+   * - DIVISION
+     - 0.5805
+     - 0.5841
+     - 0.5745
+     - 0.5779
+     - 0.5784
+     - 0.5819
+   * - STEP0 (mV)
+     - 4.353
+     - 4.433
+     - 4.264
+     - 4.259
+     - 4.265
+     - 4.432
+   * - STEP4 (mV)
+     - 69.65
+     - 70.92
+     - 68.18
+     - 68.12
+     - 68.24
+     - 70.88
+   * - offset_error_lsb
+     - -0.092
+     - 0.052
+     - -0.166
+     - -0.009
+     - -0.014
+     - -0.165
+   * - gain_error_lsb
+     - 0.707
+     - 0.642
+     - 0.787
+     - -0.286
+     - 1.622
+     - -0.121
+   * - inl_lsb
+     - 0.061
+     - 0.065
+     - 0.061
+     - 0.062
+     - 0.060
+     - 0.063
+   * - Gain error from the parameters (LSB)
+     - 0.758
+     - 0.700
+     - 0.886
+     - -0.207
+     - 1.642
+     - 0.002
+   * - CPU (s)
+     - 39
+     - 36
+     - 33
+     - 34
+     - 34
+     - 36
+
+The gain error is the product of two parts. DIVISION over STEP0 depends on
+the capacitors alone. It reads 1.2 to 1.6% below typical with wcs passives
+and 1.0 to 1.7% above with bcs passives. GAIN, the CDS
+stage's own gain, depends on the devices, supply and temperature and hardly
+on the passives (3.878 and 3.876 at ss with wcs and bcs). At the three
+sign-off corners the two parts lean against each other, since the slow
+corner pairs ss with wcs and the fast corner ff with bcs. At the crossings
+they add up. The ff and 1.08 V crossing sits 4% below the fast corner in
+GAIN on supply alone, and the ss crossing with bcs passives combines the
+high GAIN of ss with the high capacitor ratio of bcs. The 5% low reading of
+section 20 at ff with wcs passives came from convert runs on the schematic
+before the core was drawn. The model bench on the extracted core reads no
+gain error there.
+
+32.1 Non-MIM capacitance on the comparator and held nodes
+---------------------------------------------------------
+
+After HOLD opens, Cc's lower node (held_p, held_n) floats with its own
+parasitic Ch, so a DAC step sees the DAC, the comparator node's other
+capacitance and Cc in series with Ch, while the signal reached the node
+through Cc against the DAC and the same capacitance with Ch driven. With S
+the capacitance of the comparator node without Cc and D = S + Cc Ch /
+(Cc + Ch) the total that a DAC step sees, the node's step for one LSB over
+the DAC unit is proportional to Cc D / ((Cc + S) Cu). Only with Ch much
+larger than Cc would it become the MIM ratio Cc / Cu.
+
+Scratch ngspice runs of the model bench's netlist at typical, with the core
+held in its state after HOLD and a small-signal current driven into each
+node pair, gave D = 261.0 fF (against 261 fF from STEP0), Cc + Ch = 350.0 fF
+(Cc 319.9 fF, so Ch = 30.1 fF) and a division of 0.578 with held driven.
+Removing each group of elements from the netlist gave its capacitance. The
+MIM capacitors alone give D = 202.2 fF and Cc + Ch = 319.9 fF. A run with
+the MOS models at typical and the capacitors at bcs and then wcs gives the
+sensitivity of the ratio to the MIM corner, -0.127 (ln of the ratio over ln
+of the MIM scale), so -1.27% of gain, or -0.41 LSB at full scale, for 10%
+more MIM. The table below splits it by the linearised share of each group,
+whose sum is -0.1265.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Node
+     - Capacitance (fF)
+     - Share of the sensitivity
+     - LSB at full scale for 10% more MIM
+   * - HOLD switches, main and dummy junctions and overlaps
+     - held
+     - 10.3
+     - -0.034
+     - -0.11
+   * - Wire to VSS (drops and Cc's lower plate)
+     - held
+     - 8.2
+     - -0.027
+     - -0.09
+   * - Coupling to the OTA outputs
+     - held
+     - 5.5
+     - -0.018
+     - -0.06
+   * - Other wire couplings
+     - held
+     - 3.5
+     - -0.011
+     - -0.04
+   * - Comparator input pair
+     - CMPP, CMPN
+     - 13.0
+     - -0.027
+     - -0.09
+   * - Wire to VSS
+     - CMPP, CMPN
+     - 9.1
+     - -0.019
+     - -0.06
+   * - Wire couplings to other nets
+     - CMPP, CMPN
+     - 5.8
+     - -0.012
+     - -0.04
+   * - Clamp switches
+     - CMPP, CMPN
+     - 1.5
+     - -0.003
+     - -0.01
+   * - Wire from the comparator node to held, beside Cc
+     - both
+     - 2.6
+     - -0.004
+     - -0.01
+   * - Edge capacitance of the MIM (DAC array, unit and Cc)
+     - both
+     - 10.2, 0.32, 2.3
+     - +0.027
+     - +0.09
+
+A fF on the held node costs 0.0033 of sensitivity and a fF on the comparator
+node 0.0020, so the held node's 27.6 fF carry 60% of it. The DAC's 4 fF
+wire load is a cparasitic and follows the capacitor corner as the MIM does.
+The edge term of the unit is the only one of positive sign.
+
+32.2 Attempts
+-------------
+
+The table below gives the gain error from the model bench at the six
+corners for each attempt, after choosing VREF for the centre of the sign-off
+corners. The first attempt ran under ``signoff sim``. The second and third
+edited the OTA's cascodes into the extracted netlists of the first, in
+scratch runs of the same bench. None stays within 0.5 LSB everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Typical
+     - Slow
+     - Fast
+     - ff, 1.08 V, bcs
+     - ss, bcs
+     - ff, wcs
+   * - 1. DAC unit of 2 by 4 um (twice the area), switches twice as wide,
+       wire loads doubled, VREF 59.3 mV
+     - 0.29
+     - 0.44
+     - 0.19
+     - -0.95
+     - 0.94
+     - -0.40
+   * - 2. As 1, with the OTA cascodes at the bias replicas' current density
+       (NMOS W/L 2, PMOS W/L 6)
+     - -0.28
+     - -0.16
+     - -0.30
+     - -0.97
+     - 0.34
+     - -1.08
+   * - 3. As 2, with both cascode lengths doubled
+     - 0.00
+     - 0.12
+     - -0.13
+     - -0.83
+     - 0.57
+     - -0.93
+
+The first attempt halves the passive share (small-signal runs give -0.061
+for a square unit of the same area), and the difference between the ss
+corners with wcs and bcs passives falls from 0.98 to 0.50 LSB. It does not
+narrow the spread over the six corners (1.89 against 1.91 LSB), because the
+larger DAC lowers DIVISION from 0.58 to 0.42 and loads the OTA through Cc.
+The amplify time constant rises from 7.90 to 8.79 ns at typical and GAIN
+falls from 3.838 to 3.818. The comparator's noise referred to the input
+grows by the same 1.36, and the noise bench at slow reads 431.2 uV against
+377.8 uV, above the 400 uV stretch row. The convert bench at typical still
+read code_error 0, the stability bench 72.1 deg and the injection bench
+0.047 LSB. The DAC was therefore left at its 2 um unit.
+
+The spread that remains is the CDS gain's. In the block run at ff, 1.08 V
+and 85 C the full-scale output leaves the PMOS cascodes' sources at 0.727 V
+against 0.659 V at their drains, and the NMOS cascodes' sources at 0.406 V
+against 0.455 V, since the OTA's cascodes run at a fifth and an eighth of
+the current density of the bias replicas. At the replicas' density both
+keep 0.14 to 0.16 V, and in scratch block runs with the 2 um DAC the
+settled GAIN at ff and 1.08 V rises from 3.69 to 3.79, still 1.8% below
+typical with the same cascodes. The summing nodes there still differ by
+1.3 mV for 206 mV at the output when HOLD opens, an OTA gain of about 44 dB
+in operation.
+At every corner the output also moves on by 1 to 1.5% between 89.5 ns,
+when HOLD opens, and 100 ns, as it recovers from the CMFB phase edge before
+the pause. Both call for a change of the OTA, which none of the attempts
+made, so the gain error row is not added.
+
+32.3 Reference
+--------------
+
+VREF is now 92 mV, which takes the gain error at the sign-off corners to
+within 0.2 LSB. The table below gives the model bench's figures under
+``signoff sim``, with the last line from the parameters as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - ff, 1.08 V, bcs
+     - ss, bcs
+     - ff, wcs
+   * - offset_error_lsb
+     - -0.125
+     - 0.000
+     - -0.125
+     - -0.014
+     - -0.011
+     - -0.154
+   * - gain_error_lsb
+     - 0.000
+     - 0.000
+     - 0.000
+     - -0.973
+     - 0.892
+     - -0.855
+   * - inl_lsb
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.049
+     - 0.060
+     - 0.063
+   * - dnl_lsb
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.125
+     - 0.125
+     - 0.125
+   * - Gain error from the parameters (LSB)
+     - 0.046
+     - -0.011
+     - 0.173
+     - -0.897
+     - 0.911
+     - -0.692
+   * - CPU (s)
+     - 32
+     - 34
+     - 36
+     - 31
+     - 41
+     - 38
+
+At the sign-off corners every transition of the 256-step ramp now falls in
+the same place within its 1/8 LSB step, so the ramp reads zero gain error,
+INL and DNL there. At 92 mV the convert bench at typical read code_error 0
+(105 s of CPU), the injection bench 0.062 LSB (80 s), the stability bench
+73.1, 91.6, 74.7 and 81.7 deg (22 s) and the noise bench at slow 377.8 uV
+(25 s). The offset bench's figure is given in section 32.4.
+
+32.4 Offset at the new reference
+--------------------------------
+
+The offset bench's 30 samples at typical with VREF at 92 mV read a sigma of
+1.084 mV, a mean of 0.11 mV and offsets from -2.04 to 2.00 mV, on a grid of
+at most 0.164 mV at the input (1900 s of CPU). Its searches' span and
+centre shift are unchanged, since the trip shift per millivolt of input
+does not depend on VREF.

@@ -19,7 +19,7 @@
 .param vcol   = 0.5
 .param dvlow  = 8m
 .param dvhigh = 56m
-.param vref   = 0.090
+.param vref   = 0.092
 
 .csparam power_time = {ton}
 .csparam first      = {t0}

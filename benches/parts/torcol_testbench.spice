@@ -19,7 +19,7 @@
 .param tconv2     = {tconv0+400n}
 .param tconv3     = {tconv0+600n}
 .param tconv4     = {tconv0+800n}
-.param vref       = 0.090
+.param vref       = 0.092
 * Hit current per volt of the intended column step, for a 4.5 ns pulse. It
 * is set per corner because the bench pixel's gain moves with the process,
 * to about 0.85 of typical at slow and 1.4 at fast. The co-simulated sequencer
