@@ -64,7 +64,7 @@ check:
 # Run outside CI. Each block's shortest bench at the corners of
 # crossings/torcol_crossings.toml, one run at a time.
 CROSSINGS := fast_low slow_bcs fast_wcs
-CROSSING_BENCHES := startup stability switches convert
+CROSSING_BENCHES := startup stability switches convert model
 
 crossings: rtl layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
