@@ -12,24 +12,26 @@
 
 .include benches/parts/torcol_hits.spice
 
-* Mid-code inputs of 11, 25, 39 and 53 mV, with the last one beyond full
-* scale to show the clip at 31. The table's steps land 0.4 to 1.7 mV low on
-* the channel's column, more at slow, so the intended steps are set per
-* corner from earlier runs.
-.param dv0 = {vdd < 1.14 ? 11.9 : 12.1}
-.param dv1 = {vdd < 1.14 ? 26.7 : 25.45}
-.param dv2 = {vdd < 1.14 ? 40.25 : 39.45}
-.param dv3 = {vdd < 1.14 ? 54.15 : 53.55}
-.param dv4 = 70
+* Mid-code column steps of 11, 25, 39 and 53 mV, and one beyond full scale to
+* show the clip at 31.
+.param step0 = 11
+.param step1 = 25
+.param step2 = 39
+.param step3 = 53
+.param step4 = 70
 
 * Each pulse discharges the photodiode in the window between the previous
 * conversion's HOLD and this conversion's AZ.
 VWINDOW  window 0 pulse(0 1 {tconv0-35n} 0.5n 0.5n 4n 200n)
-VLEVEL   level  0 pwl(0 {dv0} {tconv0+100n} {dv0} {tconv0+101n} {dv1}
-+        {tconv1+100n} {dv1} {tconv1+101n} {dv2} {tconv2+100n} {dv2} {tconv2+101n} {dv3}
-+        {tconv3+100n} {dv3} {tconv3+101n} {dv4})
-BHIT     photodiode 0 i = 1u * v(window) * ({hit0} + {hit1}*v(level)
-+        + {hit2}*v(level)*v(level) + {hit3}*v(level)*v(level)*v(level))
+VLEVEL   level  0 pwl(0 {pixel_step(step0)} {tconv0+100n} {pixel_step(step0)}
++        {tconv0+101n} {pixel_step(step1)} {tconv1+100n} {pixel_step(step1)}
++        {tconv1+101n} {pixel_step(step2)} {tconv2+100n} {pixel_step(step2)}
++        {tconv2+101n} {pixel_step(step3)} {tconv3+100n} {pixel_step(step3)}
++        {tconv3+101n} {pixel_step(step4)})
+BHIT     photodiode 0 i = v(window) * hit_current(v(level))
+
+.csparam process_control = {sg13g2_lv_nmos_ctl}
+.csparam passive_scale   = {cap_cpara}
 
 VTEST  test  0 0
 VSTEP  vstep 0 0
@@ -45,17 +47,26 @@ VSTEP  vstep 0 0
 .control
 set num_threads=1
 set xtrtol=7
-save v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+save v(col) v(level) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let tstep  = 0.1n
 let period = 200n
 
 run
 let run_end = tfirst + 5*period + 100n
 source $ROOT/benches/measure/early_end.ctl
-linearize v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+linearize v(col) v(level) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 let starts    = tfirst + vector(5)*period
 let code_read = period + 100n
 source $ROOT/benches/measure/code_error.ctl
+
+* pixel steps for the hit calibration
+echo "kit corner sg13g2_lv_nmos_ctl $&process_control cap_cpara $&passive_scale vdd $&vdd_level"
+let k = 0
+while k lt length(starts)
+  let pixel = v(level)[floor((starts[k] - 33n)/tstep + 0.5)]
+  echo "conversion $&k pixel step $&pixel mV"
+  let k = k + 1
+end
 .endc
 
 .end

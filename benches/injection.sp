@@ -10,20 +10,21 @@
 * Stimulus
 * -----------------------------------------------------------------------------
 
+.include benches/parts/torcol_hits.spice
+
 * Zero input cancels the injection between the two sides, so mid-scale and
-* full scale are measured too, where the HOLD switches sit far apart. Each
-* pulse comes just after the previous HOLD, so the column has settled before
-* AZ opens and its drift does not add to the clamp step.
-.param dv0 = 0
-.param dv1 = 0
-.param dv2 = 25m
-.param dv3 = 39.5m
+* a higher input are measured too, where the HOLD switches sit apart.
+* Conversions 0 and 1 get no hit. Each pulse comes just after the previous
+* HOLD, so the column has settled before AZ opens and its drift does not
+* add to the clamp step.
+.param mid_step  = 25
+.param high_step = 39.5
+.param mid_hit   = {hit_current(pixel_step(mid_step))}
+.param high_hit  = {hit_current(pixel_step(high_step))}
 
 IHIT photodiode 0 pwl(
-+ {tconv0-105n} 0 {tconv0-104.5n} {kq*dv0} {tconv0-100.5n} {kq*dv0} {tconv0-100n} 0
-+ {tconv1-105n} 0 {tconv1-104.5n} {kq*dv1} {tconv1-100.5n} {kq*dv1} {tconv1-100n} 0
-+ {tconv2-105n} 0 {tconv2-104.5n} {kq*dv2} {tconv2-100.5n} {kq*dv2} {tconv2-100n} 0
-+ {tconv3-105n} 0 {tconv3-104.5n} {kq*dv3} {tconv3-100.5n} {kq*dv3} {tconv3-100n} 0)
++ {tconv2-105n} 0 {tconv2-104.5n} {mid_hit}  {tconv2-100.5n} {mid_hit}  {tconv2-100n} 0
++ {tconv3-105n} 0 {tconv3-104.5n} {high_hit} {tconv3-100.5n} {high_hit} {tconv3-100n} 0)
 
 VTEST  test  0 0
 VSTEP  vstep 0 0

@@ -53,11 +53,15 @@ XALWAYS  always_supply 0 pwr_on always_logic always_ready
 * Stimulus
 * -----------------------------------------------------------------------------
 
-.param dvpower = 33m
+.include benches/parts/torcol_hits.spice
+
+* Both hits aim at a column step of 33 mV, the middle of code 16.
+.param power_step = 33
+.param power_hit  = {hit_current(pixel_step(power_step))}
 
 IHIT photodiode 0 pwl(
-+ {tfirstconv-35n} 0 {tfirstconv-34.5n} {kq*dvpower} {tfirstconv-30.5n} {kq*dvpower} {tfirstconv-30n} 0
-+ {twakeconv-35n}  0 {twakeconv-34.5n}  {kq*dvpower} {twakeconv-30.5n}  {kq*dvpower} {twakeconv-30n}  0)
++ {tfirstconv-35n} 0 {tfirstconv-34.5n} {power_hit} {tfirstconv-30.5n} {power_hit} {tfirstconv-30n} 0
++ {twakeconv-35n}  0 {twakeconv-34.5n}  {power_hit} {twakeconv-30.5n}  {power_hit} {twakeconv-30n}  0)
 
 VTEST  test  0 0
 VSTEP  vstep 0 0

@@ -25,13 +25,6 @@
 * condition puts it in one of its two stored states.
 .ic v(xdut.comp)=0 v(xdut.comp_n)={vdd}
 
-* The hit gives a column step near 24.6 mV, the middle of code 12 with the
-* channel's offset, at every corner, so that small drifts between
-* conversions do not move the code across a transition. The first
-* conversion after a long power-down reads a column step about 0.6 mV
-* larger than the later ones.
-.param dvwake = {vdd < 1.14 ? 22.5m : (vdd > 1.26 ? 19.4m : 20.9m)}
-
 VPWRSRC  pwr_source   0  pwl(
 + 0 0  20n 0  20.2n {vdd}  1320n {vdd}
 + 1320.2n 0  1620n 0  1620.2n {vdd}  2920n {vdd}
@@ -55,29 +48,36 @@ RCLKLOW  clk 0 10k
 * Stimulus
 * -----------------------------------------------------------------------------
 
-* One mid-code pulse precedes each conversion of each wake.
+.include benches/parts/torcol_hits.spice
+
+* Every hit aims at a column step of 25 mV, the middle of code 12, so that
+* small drifts between conversions do not move the code across a transition.
+.param wake_step = 25
+.param wake_hit  = {hit_current(pixel_step(wake_step))}
+
+* One pulse precedes each conversion of each wake.
 IHIT photodiode 0 pwl(
-+ 835n 0  835.5n {kq*dvwake}  839.5n {kq*dvwake}  840n 0
-+ 1035n 0  1035.5n {kq*dvwake}  1039.5n {kq*dvwake}  1040n 0
-+ 1835n 0  1835.5n {kq*dvwake}  1839.5n {kq*dvwake}  1840n 0
-+ 2035n 0  2035.5n {kq*dvwake}  2039.5n {kq*dvwake}  2040n 0
-+ 2235n 0  2235.5n {kq*dvwake}  2239.5n {kq*dvwake}  2240n 0
-+ 2435n 0  2435.5n {kq*dvwake}  2439.5n {kq*dvwake}  2440n 0
-+ 2635n 0  2635.5n {kq*dvwake}  2639.5n {kq*dvwake}  2640n 0
-+ 3495n 0  3495.5n {kq*dvwake}  3499.5n {kq*dvwake}  3500n 0
-+ 3695n 0  3695.5n {kq*dvwake}  3699.5n {kq*dvwake}  3700n 0
-+ 3895n 0  3895.5n {kq*dvwake}  3899.5n {kq*dvwake}  3900n 0
-+ 4095n 0  4095.5n {kq*dvwake}  4099.5n {kq*dvwake}  4100n 0
-+ 4295n 0  4295.5n {kq*dvwake}  4299.5n {kq*dvwake}  4300n 0
-+ 5195n 0  5195.5n {kq*dvwake}  5199.5n {kq*dvwake}  5200n 0
-+ 5395n 0  5395.5n {kq*dvwake}  5399.5n {kq*dvwake}  5400n 0
-+ 5595n 0  5595.5n {kq*dvwake}  5599.5n {kq*dvwake}  5600n 0
-+ 5795n 0  5795.5n {kq*dvwake}  5799.5n {kq*dvwake}  5800n 0
-+ 5995n 0  5995.5n {kq*dvwake}  5999.5n {kq*dvwake}  6000n 0
-+ 6955n 0  6955.5n {kq*dvwake}  6959.5n {kq*dvwake}  6960n 0
-+ 7155n 0  7155.5n {kq*dvwake}  7159.5n {kq*dvwake}  7160n 0
-+ 7355n 0  7355.5n {kq*dvwake}  7359.5n {kq*dvwake}  7360n 0
-+ 7555n 0  7555.5n {kq*dvwake}  7559.5n {kq*dvwake}  7560n 0)
++ 835n 0  835.5n {wake_hit}  839.5n {wake_hit}  840n 0
++ 1035n 0  1035.5n {wake_hit}  1039.5n {wake_hit}  1040n 0
++ 1835n 0  1835.5n {wake_hit}  1839.5n {wake_hit}  1840n 0
++ 2035n 0  2035.5n {wake_hit}  2039.5n {wake_hit}  2040n 0
++ 2235n 0  2235.5n {wake_hit}  2239.5n {wake_hit}  2240n 0
++ 2435n 0  2435.5n {wake_hit}  2439.5n {wake_hit}  2440n 0
++ 2635n 0  2635.5n {wake_hit}  2639.5n {wake_hit}  2640n 0
++ 3495n 0  3495.5n {wake_hit}  3499.5n {wake_hit}  3500n 0
++ 3695n 0  3695.5n {wake_hit}  3699.5n {wake_hit}  3700n 0
++ 3895n 0  3895.5n {wake_hit}  3899.5n {wake_hit}  3900n 0
++ 4095n 0  4095.5n {wake_hit}  4099.5n {wake_hit}  4100n 0
++ 4295n 0  4295.5n {wake_hit}  4299.5n {wake_hit}  4300n 0
++ 5195n 0  5195.5n {wake_hit}  5199.5n {wake_hit}  5200n 0
++ 5395n 0  5395.5n {wake_hit}  5399.5n {wake_hit}  5400n 0
++ 5595n 0  5595.5n {wake_hit}  5599.5n {wake_hit}  5600n 0
++ 5795n 0  5795.5n {wake_hit}  5799.5n {wake_hit}  5800n 0
++ 5995n 0  5995.5n {wake_hit}  5999.5n {wake_hit}  6000n 0
++ 6955n 0  6955.5n {wake_hit}  6959.5n {wake_hit}  6960n 0
++ 7155n 0  7155.5n {wake_hit}  7159.5n {wake_hit}  7160n 0
++ 7355n 0  7355.5n {wake_hit}  7359.5n {wake_hit}  7360n 0
++ 7555n 0  7555.5n {wake_hit}  7559.5n {wake_hit}  7560n 0)
 
 VTEST  test  0 0
 VSTEP  vstep 0 0

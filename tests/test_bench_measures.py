@@ -117,30 +117,52 @@ def early_end_cases():
 # Code error
 # -----------------------------------------------------------------------------
 
-CONVERSION = r"^conversion (\d+) input (\S+) mV code (\S+) expected (\S+)$"
+CONVERSION = r"^conversion (\d+) input (\S+) mV code (\S+) expected (\S+) margin (\S+) LSB$"
 
 
 def code_error_cases():
     deck = "code_error.sp"
-    rows = [(0, 11, 5, 5), (1, 25, 12, 12), (2, 39, 21, 19), (3, -3, 0, 0), (4, 70, 30, 31)]
-    later = [(0, 11, 5, 5), (1, 25, 12, 12), (2, 39, 20, 19), (3, -3, 0, 0), (4, 70, 29, 31)]
-    invalid = [(0, 11, 5, 5), (1, 25, -99, 12), (2, 39, 21, 19), (3, -3, 0, 0), (4, 70, 30, 31)]
-    names = ["code_error"]
+    rows = [(0, 11, 5, 5, 0.5), (1, 25, 12, 12, 0.5), (2, 39, 21, 19, 0.5), (3, -3, 0, 0, 2.5),
+            (4, 70, 30, 31, 4)]
+    later = [(0, 11, 5, 5, 0.5), (1, 25, 12, 12, 0.5), (2, 39, 20, 19, 0.5), (3, -3, 0, 0, 2.5),
+             (4, 70, 29, 31, 4)]
+    invalid = [(0, 11, 5, 5, 0.5), (1, 25, -99, 12, 0.5), (2, 39, 21, 19, 0.5), (3, -3, 0, 0, 2.5),
+               (4, 70, 30, 31, 4)]
+    known = {"code_error": (2, 0), "input_margin_lsb": (0.5, 1e-6)}
+    names = ["code_error", "input_margin_lsb"]
+
+    # Conversion 0 at 11.6 mV lies 0.2 LSB below the 12 mV transition and
+    # conversion 2 at 39.2 mV 0.4 LSB above 38 mV. The second case swaps
+    # the two distances, 11.2 mV and 39.6 mV.
+    near_first = [("0.489  150n 0.489", "0.4884  150n 0.4884"), ("0.461  550n 0.461", "0.4608  550n 0.4608")]
+    near_last = [("0.489  150n 0.489", "0.4888  150n 0.4888"), ("0.461  550n 0.461", "0.4604  550n 0.4604")]
     return [
         ("code error: known codes", lambda: check_answer(
-            deck, {"code_error": (2, 0)}, rows=(CONVERSION, rows))),
+            deck, known, rows=(CONVERSION, rows))),
         ("code error: larger miss last", lambda: check_answer(
-            deck, {"code_error": (2, 0)},
+            deck, known,
             [("700.1n 21  900n 21  900.1n", "700.1n 20  900n 20  900.1n"),
              ("1100.1n 30)", "1100.1n 29)")], rows=(CONVERSION, later))),
         ("code error: invalid conversion", lambda: check_answer(
             deck, {"code_error": (111, 0)},
             [("VVALID valid 0  1.2", "VVALID valid 0  pwl(0 1.2  500n 1.2  500.1n 0  700n 0  700.1n 1.2)")],
             rows=(CONVERSION, invalid))),
+        ("input margin: smaller margin first", lambda: check_answer(
+            deck, {"input_margin_lsb": (0.2, 1e-6)}, near_first,
+            rows=(CONVERSION, [(0, 11.6, 5, 5, 0.2), (1, 25, 12, 12, 0.5), (2, 39.2, 21, 19, 0.4),
+                               (3, -3, 0, 0, 2.5), (4, 70, 30, 31, 4)]))),
+        ("input margin: smaller margin last", lambda: check_answer(
+            deck, {"input_margin_lsb": (0.2, 1e-6)}, near_last,
+            rows=(CONVERSION, [(0, 11.2, 5, 5, 0.4), (1, 25, 12, 12, 0.5), (2, 39.6, 21, 19, 0.2),
+                               (3, -3, 0, 0, 2.5), (4, 70, 30, 31, 4)]))),
+        ("input margin: just above the clip", lambda: check_answer(
+            deck, {"input_margin_lsb": (0.05, 1e-6)}, [("0.430  950n 0.430", "0.4379  950n 0.4379")])),
         ("code error: run ended early", lambda: check_fails(
             deck, names, [(".tran 0.1n 1.3u", ".tran 0.1n 1.15u")], "ended early")),
         ("code error: missing valid", lambda: check_fails(
             deck, names, [without(" v(valid)\n")], "missing valid")),
+        ("code error: missing column", lambda: check_fails(
+            deck, names, [("linearize v(col) ", "linearize ")], "missing column")),
         ("code error: not linearised", lambda: check_fails(
             deck, names, [without("linearize v(col) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)\n")],
             "not linearised")),
@@ -219,28 +241,39 @@ def injection_residual_cases():
 # Wake time
 # -----------------------------------------------------------------------------
 
-WAKE = r"^\s*conversion at (\S+) ns code (\S+) valid (\S+) input (\S+) mV$"
+WAKE = r"^\s*conversion at (\S+) ns code (\S+) valid (\S+) input (\S+) mV margin (\S+) LSB$"
 
 
 def wake_time_cases():
     deck = "wake_time.sp"
-    names = ["wake_ns"]
-    rows = [(100, 3, 1, 0), (300, 12, 0, 0), (500, 12, 1, 0), (700, 12, 1, 0), (900, 12, 1, 0),
-            (250, 19, 1, 0), (450, 20, 1, 0), (650, 20, 1, 0), (850, 20, 1, 0)]
+    names = ["wake_ns", "input_margin_lsb"]
+    rows = [(100, 3, 1, 25, 0.5), (300, 12, 0, 25.6, 0.2), (500, 12, 1, 25, 0.5), (700, 12, 1, 25, 0.5),
+            (900, 12, 1, 25, 0.5), (250, 19, 1, 41, 0.5), (450, 20, 1, 40.8, 0.4), (650, 20, 1, 41, 0.5),
+            (850, 20, 1, 41, 0.5)]
+    known = {"wake_ns": (450, 1e-6), "input_margin_lsb": (0.2, 1e-6)}
     reversed_wakes = [("values 0n 1200n", "values 1200n 0n"), ("values 0n 50n", "values 50n 0n"),
                       ("values 100n 1450n", "values 1450n 100n"), ("values 900n 2050n", "values 2050n 900n")]
+
+    # 25.2 mV in the first wake and 41.6 mV in the second put the smaller
+    # distance last.
+    smaller_last = [("310.1n 0.4744  350n 0.4744", "310.1n 0.4748  350n 0.4748"),
+                    ("1660.1n 0.4592  1700n 0.4592", "1660.1n 0.4584  1700n 0.4584")]
     return [
-        ("wake: known wakes", lambda: check_answer(deck, {"wake_ns": (450, 1e-6)}, rows=(WAKE, rows))),
+        ("wake: known wakes", lambda: check_answer(deck, known, rows=(WAKE, rows))),
         ("wake: latest wrong code in the second wake", lambda: check_answer(
             deck, {"wake_ns": (500, 1e-6)}, [("1770n 19  1770.1n 20", "1970n 19  1970.1n 20")])),
         ("wake: wakes listed in reverse", lambda: check_answer(
-            deck, {"wake_ns": (450, 1e-6)}, reversed_wakes)),
+            deck, known, reversed_wakes)),
+        ("wake: smaller input margin in the second wake", lambda: check_answer(
+            deck, known, smaller_last)),
         ("wake: run ended early", lambda: check_fails(
             deck, names, [(".tran 0.1n 2.3u", ".tran 0.1n 2.2u")], "ended early")),
         ("wake: first conversions of one wake only", lambda: check_fails(
             deck, names, [("values 100n 1450n", "values 100n")], "short firsts")),
         ("wake: missing valid", lambda: check_fails(
             deck, names, [without(" v(valid)\n")], "missing valid")),
+        ("wake: missing column", lambda: check_fails(
+            deck, names, [("linearize v(col) ", "linearize ")], "missing column")),
     ]
 
 

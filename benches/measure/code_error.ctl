@@ -1,6 +1,6 @@
 *ng_script
 * =============================================================================
-* code_error.ctl            Worst code error against the column's ideal codes
+* code_error.ctl            Code error and input margin from the column
 * =============================================================================
 
 * The first line makes ngspice run this file as commands on the loaded
@@ -26,8 +26,12 @@ if covered eq 0
 end
 
 * conversions against their ideal codes
-let half  = vdd_level / 2
-let worst = 0
+* The margin is the input's distance from the nearest transition, 2 mV to
+* 62 mV, in LSB. A mid-code input has 0.5, and an input beyond either clip
+* counts from the last transition before it.
+let half   = vdd_level / 2
+let worst  = 0
+let margin = 32
 let k = 0
 while k lt length(starts)
   let t0    = starts[k]
@@ -53,9 +57,22 @@ while k lt length(starts)
   if error gt worst
     let worst = error
   end
+  let position   = dv/2m
+  let transition = floor(position + 0.5)
+  if transition lt 1
+    let transition = 1
+  end
+  if transition gt 31
+    let transition = 31
+  end
+  let distance = abs(position - transition)
+  if distance lt margin
+    let margin = distance
+  end
   let dvmv = dv*1000
-  echo "conversion $&k input $&dvmv mV code $&code expected $&ideal"
+  echo "conversion $&k input $&dvmv mV code $&code expected $&ideal margin $&distance LSB"
   let k = k + 1
 end
 echo "code_error = $&worst"
+echo "input_margin_lsb = $&margin"
 .endc

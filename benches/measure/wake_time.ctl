@@ -33,6 +33,7 @@ end
 * conversion from the first to the steady one is judged against it.
 let half       = vdd_level / 2
 let latest_bad = -1
+let margin     = 32
 let r = 0
 while r lt length(steadys)
   let steady_start = steadys[r]
@@ -53,8 +54,23 @@ while r lt length(steadys)
     let vsig = v(col)[floor((start + 19.5n)/tstep + 0.5)]
     let vrst = v(col)[floor((start + 89.5n)/tstep + 0.5)]
     let dvmv = (vrst - vsig)*1000
+
+    * distance from the nearest transition, 2 mV to 62 mV
+    let position   = dvmv/2
+    let transition = floor(position + 0.5)
+    if transition lt 1
+      let transition = 1
+    end
+    if transition gt 31
+      let transition = 31
+    end
+    let distance = abs(position - transition)
+    if distance lt margin
+      let margin = distance
+    end
+
     let startns = (start - wakeat[r])*1e9
-    echo "  conversion at $&startns ns code $&code valid $&isvalid input $&dvmv mV"
+    echo "  conversion at $&startns ns code $&code valid $&isvalid input $&dvmv mV margin $&distance LSB"
     if (code ne steady) or (isvalid eq 0)
       if start - wakeat[r] gt latest_bad
         let latest_bad = start - wakeat[r]
@@ -82,4 +98,5 @@ while r lt length(steadys)
 end
 let wakens = wake*1e9
 echo "wake_ns = $&wakens"
+echo "input_margin_lsb = $&margin"
 .endc

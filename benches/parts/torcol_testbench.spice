@@ -20,11 +20,6 @@
 .param tconv3     = {tconv0+600n}
 .param tconv4     = {tconv0+800n}
 .param vref       = 0.090
-* Hit current per volt of the intended column step, for a 4.5 ns pulse. It
-* is set per corner because the bench pixel's gain moves with the process,
-* to about 0.85 of typical at slow and 1.4 at fast. The co-simulated sequencer
-* runs one transient per deck, so the values come from earlier runs.
-.param kq         = {vdd < 1.14 ? 9.3u : (vdd > 1.26 ? 6.5u : 8.44u)}
 
 .csparam vdd_level  = {vdd}
 .csparam tpower     = {ton}

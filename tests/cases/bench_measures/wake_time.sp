@@ -7,8 +7,19 @@
 * second rises at 1200 ns and converts 250 to 850 ns after it, steady at
 * code 20, wrong at 250 ns. The latest wrong start is 300 ns, after which
 * the second wake converts first, at 450 ns. Codes are read 220 ns after
-* each start.
-VCOL   col   0  0.5
+* each start. The column steps are 25 mV in the first wake, but 25.6 mV at
+* 300 ns, and 41 mV in the second, but 40.8 mV at 450 ns after it, 0.2 and
+* 0.4 LSB from their nearest transitions.
+VCOL   col   0  pwl(0 0.5
++ 110n 0.5  110.1n 0.475  150n 0.475  150.1n 0.5
++ 310n 0.5  310.1n 0.4744  350n 0.4744  350.1n 0.5
++ 510n 0.5  510.1n 0.475  550n 0.475  550.1n 0.5
++ 710n 0.5  710.1n 0.475  750n 0.475  750.1n 0.5
++ 910n 0.5  910.1n 0.475  950n 0.475  950.1n 0.5
++ 1460n 0.5  1460.1n 0.459  1500n 0.459  1500.1n 0.5
++ 1660n 0.5  1660.1n 0.4592  1700n 0.4592  1700.1n 0.5
++ 1860n 0.5  1860.1n 0.459  1900n 0.459  1900.1n 0.5
++ 2060n 0.5  2060.1n 0.459  2100n 0.459  2100.1n 0.5)
 VCODE  code  0  pwl(0 3  420n 3  420.1n 12  1400n 12  1400.1n 19  1770n 19  1770.1n 20)
 VVALID valid 0  pwl(0 1.2  420n 1.2  420.1n 0  620n 0  620.1n 1.2)
 

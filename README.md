@@ -150,8 +150,14 @@ The commands below are run from the project root.
 | `python3 doc/torcol_plots.py FOLDER LABEL` | Draws the datasheet's model, agreement and wake curves from a sign-off folder such as `build/signoff/torcol` |
 
 `bash .ci/run` installs what it needs, prints `signoff/pending` and calls
-`make test`. `benches/calibrate_hits.py` regenerates the ramp's hit table
-`benches/parts/torcol_hits.spice` after a change to the bench pixel or bias.
+`make test`. `benches/calibrate_hits.py` regenerates the hit table
+`benches/parts/torcol_hits.spice` of the convert, ramp, wake, power and
+injection benches at the three sign-off corners and the three crossings. It
+runs the bench pixel and bias alone, and fits the channel's own column from
+the convert bench's run logs, one or more a corner, each given with
+`--column`. Without logs the table takes the channel's column step as the
+pixel's. Regenerate it after a change to the bench pixel, the bias or the
+channel's front end.
 
 ## 5. Tools
 
