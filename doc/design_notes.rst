@@ -1130,3 +1130,255 @@ reltol 1e-4 for itself. In the clean-clone CI run of commit cb2f4b8 it read
 no reversal. The ramp and the agreement bench, which runs the same deck,
 each take about twice as long (1586 s and 1636 s at typical), and that CI
 run took 52.5 minutes.
+
+32. Bench inputs at every corner
+================================
+
+The convert deck's intended steps were set by hand for each supply, and on
+the channel's column they landed 0.4 to 1.7 mV from the targets. The first
+input measured 12.10, 11.79 and 12.06 mV at typical, slow and fast, within
+0.05 LSB of the transition between codes 5 and 6 at typical and fast, and at
+ff with 1.08 V the supply alone chose the table, so two inputs landed on
+transitions (12.02 and 38.02 mV). The wake, power and injection decks scaled
+one charge per volt for each supply, which was about five times too small
+once the bench photodiode grew to 60 fF. The table below gives their inputs
+at typical from ``signoff sim`` runs of commit 10cafe0 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Intended inputs (mV)
+     - Measured inputs (mV)
+     - Figures
+   * - wake
+     - 20.9
+     - 3.35 to 3.69
+     - wake_ns 900, steady code 1, 432 s
+   * - power
+     - 33
+     - 6.04, 6.04
+     - 274.5 uW, code_error 0, 765 s
+   * - injection
+     - 0, 0, 25, 39.5
+     - -0.28, 4.16, 7.02
+     - residual_lsb 0.061
+
+The wake read 900 ns because its first conversions read code 2 for 3.66 mV
+where the steady conversions read 1 for 3.38 mV. The power inputs lay 0.02 LSB
+from the 6 mV transition.
+
+``benches/calibrate_hits.py`` now calibrates the six corners of the sign-off
+and of ``crossings/torcol_crossings.toml``. A deck recognises its corner from
+the model libraries' own parameters (``sg13g2_lv_nmos_ctl``, ``vdd`` and
+``cap_cpara``). The bench pixel alone, loaded by 0.3 pF, gives the hit
+current as a cubic of its column step, as before, and the three sign-off
+corners reproduce the earlier table exactly, so the ramp's hits are
+unchanged. The channel's own column steps differ from the pixel's because
+the channel loads the column with its switch and Cs. The table below gives
+the difference at typical from a scratch copy of the convert deck with
+twelve conversions at the pixel's own steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixel step (mV)
+     - 11
+     - 18
+     - 25
+     - 32
+     - 39
+     - 46
+     - 53
+     - 60
+   * - Channel column step (mV)
+     - 10.96, 11.03
+     - 17.73
+     - 24.40, 24.50
+     - 31.45
+     - 38.28, 38.27
+     - 45.19
+     - 52.08, 52.13
+     - 59.18
+
+The generator therefore also reads the convert bench's run logs, one or
+more a corner, in which the deck prints its kit parameters and the pixel step
+of each conversion beside the measured input, and fits the pixel step as a
+quadratic of the channel's column step. The decks ask for a column step
+through ``pixel_step`` and ``hit_current``. The committed table comes from one
+convert run at each corner with the pixel's own steps (worst fit error 0.08
+mV), and one more run at each corner checks it. The convert bench now prints
+each input's distance from the nearest transition and their smallest as
+``input_margin_lsb``, held to 0.4 LSB by the project row convert_inputs. The
+table below gives the checking runs, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Inputs (mV)
+     - Codes
+     - input_margin_lsb
+     - code_error
+     - CPU
+   * - typical
+     - 11.03, 24.93, 39.07, 52.98, 70.58
+     - 5, 12, 19, 27, 31
+     - 0.464
+     - 1
+     - 84 s
+   * - slow
+     - 11.01, 24.98, 39.03, 53.00, 71.67
+     - 5, 12, 19, 26, 31
+     - 0.487
+     - 0
+     - 80 s
+   * - fast
+     - 11.02, 24.95, 39.06, 52.97, 69.98
+     - 5, 12, 19, 27, 31
+     - 0.472
+     - 1
+     - 89 s
+   * - ff, 1.08 V, 85 C, bcs
+     - 11.02, 24.96, 39.05, 52.97, 69.93
+     - 5, 12, 19, 26, 31
+     - 0.474
+     - 0
+     - 78 s
+   * - ss, 1.08 V, -20 C, bcs
+     - 11.00, 25.02, 39.00, 53.01, 72.14
+     - 5, 13, 20, 27, 31
+     - 0.492
+     - 1
+     - 93 s
+   * - ff, 1.32 V, 85 C, wcs
+     - 11.02, 24.94, 39.08, 52.95, 69.93
+     - 5, 12, 19, 26, 31
+     - 0.458
+     - 0
+     - 95 s
+
+At typical the same deck read 12.02, 24.86, 38.72, 52.64 and 69.75 mV before
+the change, with codes 6, 12, 19, 26 and 31 and code_error 0.
+
+The wake, power and injection decks now take their hits from the same table,
+aimed at 25 mV (code 12), 33 mV (code 16) and 25 and 39.5 mV, and the wake
+and power benches print each conversion's distance from the nearest
+transition. The table below gives the runs after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - First conversions after PWR_ON (mV)
+     - Later conversions (mV)
+     - Figures
+     - CPU
+   * - wake, typical
+     - 25.14 to 25.39
+     - 24.95 to 25.14
+     - wake_ns 900, input_margin_lsb 0.307
+     - 399 s
+   * - wake, slow
+     - 25.08 to 25.27
+     - 24.98 to 25.26
+     - wake_ns 250, input_margin_lsb 0.364
+     - 396 s
+   * - wake, fast
+     - 25.12 to 25.38
+     - 24.95 to 25.05
+     - wake_ns 900, input_margin_lsb 0.310
+     - 387 s
+   * - wake, ff, 1.08 V, 85 C, bcs
+     - 25.08 to 25.41
+     - 24.95 to 25.14
+     - wake_ns 250, input_margin_lsb 0.294
+     - 360 s
+   * - wake, ss, 1.08 V, -20 C, bcs
+     - 25.02 to 25.21
+     - 24.94 to 25.20
+     - wake_ns 800, input_margin_lsb 0.393
+     - 434 s
+   * - wake, ff, 1.32 V, 85 C, wcs
+     - 25.09 to 25.35
+     - 24.95 to 25.13
+     - wake_ns 250, input_margin_lsb 0.325
+     - 423 s
+   * - power, typical
+     - 33.58, 33.58
+     -
+     - 275.5 uW, code_error 1, input_margin_lsb 0.209
+     - 739 s
+   * - power, fast
+     -
+     -
+     - stopped at 571.7 ns, no figures
+     - 272 s
+   * - power, ff, 1.08 V, 85 C, bcs
+     - 33.56, 33.57
+     -
+     - 244.9 uW, 0.423 uA, code_error 0, input_margin_lsb 0.217
+     - 680 s
+   * - power, ff, 1.32 V, 85 C, wcs
+     - 33.51, 33.30
+     -
+     - 346.0 uW, 0.507 uA, code_error 0, input_margin_lsb 0.247
+     - 721 s
+   * - injection, typical
+     -
+     - -0.28, 25.13, 39.90
+     - residual_lsb 0.100, node gain 2.233 per volt
+     - 74 s
+
+The injection residual rose from 0.061 to 0.100 LSB because its upper
+conversions now sit where the HOLD switches are far apart (hold steps of
+0.13 and 0.35 mV against 0.18 and 0.14 mV before). The power-down figures at
+typical moved by less than 0.3%. The first conversion after PWR_ON rises
+reads a column step 0.15 to 0.4 mV larger than the later ones in the wake
+bench, and both conversions of the power bench, each the first after PWR_ON,
+read 0.3 to 0.6 mV above their aim. The convert bench's first conversion,
+250 ns after PWR_ON with a 1 ns edge, shows no such excess. The cause is not
+shown, and the hits keep one aim for every conversion.
+
+The table below lists the failures that the centred inputs show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - conversion_typical reads code_error 1 at typical (52.98 mV reads
+       27), and the conversion row reads 1 at fast and at ss with bcs
+       passives (25.02, 39.00 and 53.01 mV read 13, 20 and 27).
+     - The channel reads high, by 2.5% at typical, since the comparator
+       nodes' gain exceeds the DAC unit. The old inputs landed 0.4 to 0.9 mV
+       low and hid it.
+     - Not fixed in the benches. The inputs stay at the code centres.
+   * - wake_ns of 900 ns at typical and fast.
+     - The first conversions after a late clock, at 25.34 to 25.39 mV, read
+       13, and the steady ones at 24.95 to 25.05 mV read 12, so the
+       channel's transition from 12 to 13 lies near 25.2 mV on the column.
+     - Not fixed in the benches. With the transition at 26 mV these inputs
+       keep 0.3 LSB.
+   * - wake_ns of 800 ns at ss with bcs passives.
+     - The channel's transition from 12 to 13 lies at about 24.95 mV there,
+       so inputs of 24.94 to 25.21 mV read 12 or 13.
+     - Not fixed in the benches, as above.
+   * - The power bench stops at fast with ``timestep too small`` at
+       571.7 ns, in the second decision of the first conversion, naming the
+       bench photodiode's junction diode. It ran to its end at fast before
+       the change, with about a fifth of the hit charge.
+     - Not shown. The photodiode sits 4.3 mV above VDD after the reset
+       feedthrough and the column moves by 2 mV at the decision. Scratch
+       copies of the deck at fast stopped at the same instant with
+       ``itl4=50``, at 1.652 us with ``rshunt=1e12`` and at 551.8 ns with
+       ``gmin=1e-11``. A 0.15 ns step limit ran to the end at fast (343.7 uW,
+       0.490 uA, code_error 1, inputs 33.53 mV, 915 s) and at typical
+       (276.5 uW against 275.5 uW at 0.2 ns, the same codes, inputs 33.50
+       against 33.58 mV, 992 s), but then stopped at ff with wcs passives at
+       571.8 ns, which had run to its end at 0.2 ns.
+     - None yet. The deck keeps its 0.2 ns limit, and the power bench at
+       fast, with the powerdown_current row, stays open.
+
