@@ -98,8 +98,8 @@ XMPCS    VBPC      VBN       VSS       VSS  sg13_lv_nmos w=1u    l=1u    ng=1
 +        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ half-unit sink, 5 uA for a 50 ns wake
 XMPCD    VBPC      VBPC      pcas_high VDD  sg13_lv_pmos w=3u    l=0.5u  ng=1
 +        ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u          $ cascode replica at the unit current density
-XMPCT    pcas_high VBPC      VDD       VDD  sg13_lv_pmos w=3u    l=4u    ng=1
-+        ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u          $ triode, sets the source Vsd of the users to 0.23 V
+XMPCT    pcas_high VBPC      VDD       VDD  sg13_lv_pmos w=3u    l=1.5u  ng=1
++        ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u          $ triode, OTA sources at 0.20 to 0.27 V Vsd
 
 * -----------------------------------------------------------------------------
 * PMOS reference
@@ -124,8 +124,8 @@ XMNCSC   VBNC      VBPC      ncas_src  VDD  sg13_lv_pmos w=3u    l=0.5u  ng=1
 +        ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u          $ half-unit cascode
 XMNCD    VBNC      VBNC      ncas_low  VSS  sg13_lv_nmos w=1u    l=0.5u  ng=1
 +        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ cascode replica at the unit current density
-XMNCT    ncas_low  VBNC      VSS       VSS  sg13_lv_nmos w=1u    l=5u    ng=1
-+        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ triode, sets the sink Vds of the users to 0.21 V
+XMNCT    ncas_low  VBNC      VSS       VSS  sg13_lv_nmos w=1u    l=2u    ng=1
++        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ triode at every corner, OTA sinks at 0.24 to 0.32 V
 
 * -----------------------------------------------------------------------------
 * Column sink
@@ -144,23 +144,19 @@ XMCOL    COL       VBCOL     VSS       VSS  sg13_lv_nmos w=5u    l=4u    ng=5
 * Common-mode references
 * -----------------------------------------------------------------------------
 
-* The divider share of VDD and the I*R share from the bias current move in
-* opposite directions over the corners, so a quarter of VDD plus 0.3 V from
-* the injected current holds VCM within a few tens of mV.
-XMREFS   ref_src   VBP       VDD       VDD  sg13_lv_pmos w=1.5u  l=1u    ng=1
-+        ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u          $ quarter-unit source, 2.5 uA
-XMREFC   VCM_REF   VBPC      ref_src   VDD  sg13_lv_pmos w=1.5u  l=0.5u  ng=1
-+        ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u          $ quarter-unit cascode
+* VCM is half of VDD, so the OTA's output range shrinks with the supply from
+* both rails at once. A VCM held near 0.6 V left the upper output no room
+* above the PMOS cascodes at 1.08 V and 85 C.
 XMREFT   ref_top   POWER_OFF VDD       VDD  sg13_lv_pmos w=1u    l=0.13u ng=1
-+        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ divider power switch, 5 kOhm against 480 kOhm
++        ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u          $ divider power switch, 5 kOhm against 600 kOhm
 XR1      ref_top   ref_1     VSS  rppd w=0.5u l=144u      $ eight 75 kOhm segments
 XR2      ref_1     ref_2     VSS  rppd w=0.5u l=144u
 XR3      ref_2     ref_3     VSS  rppd w=0.5u l=144u
-XR4      ref_3     ref_4     VSS  rppd w=0.5u l=144u
-XR5      ref_4     ref_5     VSS  rppd w=0.5u l=144u
-XR6      ref_5     VCM_REF   VSS  rppd w=0.5u l=144u
-XR7      VCM_REF   VCMC_REF  VSS  rppd w=0.5u l=144u
-XR8      VCMC_REF  VSS       VSS  rppd w=0.5u l=144u
+XR4      ref_3     VCM_REF   VSS  rppd w=0.5u l=144u
+XR5      VCM_REF   ref_5     VSS  rppd w=0.5u l=144u
+XR6      ref_5     VCMC_REF  VSS  rppd w=0.5u l=144u
+XR7      VCMC_REF  ref_7     VSS  rppd w=0.5u l=144u
+XR8      ref_7     VSS       VSS  rppd w=0.5u l=144u
 
 * -----------------------------------------------------------------------------
 * Power-down clamps
