@@ -81,6 +81,11 @@ VSTEP  vstep 0 0
 * on a too small time step at the bench photodiode at typical.
 .tran 0.1n 1.745u 0 0.2n
 
+* The deck tightens the relative tolerance to 3e-4. At 1e-3 the run stopped
+* at fast on a too small time step while the comparator's output latch
+* flipped in the first conversion, with 0.15 and 0.25 ns step limits too.
+.option reltol=3e-4
+
 * -----------------------------------------------------------------------------
 * Measurement
 * -----------------------------------------------------------------------------

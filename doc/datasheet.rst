@@ -447,54 +447,73 @@ corner.
 The best-fit line through the ramp's code transitions gives the offset
 error, the gain error over the 32 codes of full scale and the INL, each
 counted positive where the channel reads high. The table below gives them
-at the sign-off corners and at the crossings of process, supply and
-passives, from ``signoff sim`` runs of the model bench with VREF at 92 mV.
-The ramp resolves 1/8 LSB, so the last line gives the gain error that the
-parameters give directly. It is no sign-off figure.
+at the sign-off corners, at the crossings of process, supply and passives,
+and at 85 C with tt at 1.08 V, ss at 1.32 V and ss at 1.08 V. They come
+from ``signoff sim`` runs of the model bench with VREF at 92 mV, on the
+extracted core with the schematic bias, DAC and comparator, at commit
+2c5f540. The ramp resolves 1/8 LSB, so the last column gives the gain error
+that the parameters give directly. It is no sign-off figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (LSB)
-     - Typical
-     - Slow
-     - Fast
-     - ff, 1.08 V, 85 C, bcs
-     - ss, 1.08 V, -20 C, bcs
-     - ff, 1.32 V, 85 C, wcs
-   * - Offset error
-     - -0.125
-     - 0.000
-     - -0.125
-     - -0.014
-     - -0.011
-     - -0.154
-   * - Gain error at full scale
-     - 0.000
-     - 0.000
-     - 0.000
-     - -0.973
-     - 0.892
-     - -0.855
-   * - INL
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.049
-     - 0.060
+   * - Condition
+     - Offset error (LSB)
+     - Gain error at full scale (LSB)
+     - INL (LSB)
+     - Gain error from the parameters (LSB)
+   * - Typical
+     - -0.104
+     - 0.267
      - 0.063
-   * - Gain error from the parameters
+     - 0.33
+   * - Slow
+     - -0.112
+     - -0.226
+     - 0.067
      - 0.05
-     - -0.01
-     - 0.17
-     - -0.90
-     - 0.91
-     - -0.69
+   * - Fast
+     - -0.125
+     - 0.442
+     - 0.062
+     - 0.52
+   * - ff, 1.08 V, 85 C, bcs
+     - -0.095
+     - 0.389
+     - 0.061
+     - 0.48
+   * - ss, 1.08 V, -20 C, bcs
+     - -0.128
+     - 0.733
+     - 0.061
+     - 0.87
+   * - ff, 1.32 V, 85 C, wcs
+     - -0.102
+     - -0.397
+     - 0.066
+     - -0.24
+   * - tt, 1.08 V, 85 C
+     - -0.103
+     - -0.068
+     - 0.085
+     - 0.04
+   * - ss, 1.32 V, 85 C, wcs
+     - -0.082
+     - -0.444
+     - 0.058
+     - -0.28
+   * - ss, 1.08 V, 85 C, wcs
+     - -0.093
+     - -0.631
+     - 0.060
+     - -0.38
 
-At the crossings the gain error reaches 0.9 to 1 LSB at full scale. It comes
-from the CDS stage's gain, which is 3.661 at ff and 1.08 V against 3.876 at
-ss, and from the part of the comparator nodes' capacitance that is MOS and
-wire and does not follow the MIM corner.
+The gain error stays within 0.73 LSB at full scale. It is highest at ss
+with bcs passives, where the capacitor ratio is high and the part of the
+comparator nodes' capacitance that is MOS and wire does not follow the MIM
+corner. It is lowest at ss, 1.08 V and 85 C, where the CDS stage settles
+with a time constant of 9.7 ns against 8.0 ns at typical, because the
+input pair's transconductance falls with temperature at a fixed current.
 
 The agreement bench converts the ramp bench's 32 inputs on transistors and
 on the model with that corner's parameters. The figure below shows both.

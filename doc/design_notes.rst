@@ -2082,3 +2082,303 @@ The table below lists the failures that the centred inputs show.
      - None yet. The deck keeps its 0.2 ns limit, and the power bench at
        fast, with the powerdown_current row, stays open.
 
+
+37. CDS gain at slow transistors and 85 C
+=========================================
+
+At ss, 1.08 V and 85 C with wcs passives, inside the supply and
+temperature ranges but at none of the sign-off corners, the channel read
+upper-scale inputs two to three codes low and the tester's 228 mV step
+two codes low. The project rows tester_steps_hot and conversion_hot now run
+the tester and convert benches at the slow corner with the temperature
+raised to 85 C. The convert deck's inputs there come from the slow corner's
+hit table, which is calibrated at -20 C, so they do not sit on code
+centres. The table below gives the first runs, ``signoff sim`` at commit
+f7b4037 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Inputs
+     - Codes
+     - Ideal codes
+     - Figure
+   * - tester
+     - 0, 36, 132 and 228 mV on VSTEP
+     - 4, 11, 19, 26
+     - 4, 12, 20, 28
+     - step_error 2
+   * - convert
+     - 15.37, 32.02, 47.36, 61.89, 80.64 mV
+     - 7, 15, 21, 27, 31
+     - 7, 16, 23, 30, 31
+     - code_error 3
+
+The model bench at the same condition fitted GAIN 3.589 against 3.865 at
+typical, a gain error of -2.53 LSB at full scale, and scratch copies of the
+convert deck that read the OTA's differential output at HOLD opening gave
+0.905 of four times the column step for 15.4 mV and 0.849 for 82.4 mV. The
+loss grows with the signal, so the amplifier ran out of output range.
+
+37.1 Cause
+----------
+
+Operating points of the core with the schematic bias (a copy of the
+stability bench's deck with the loops closed at DC and a differential
+offset set on the outputs) placed the OTA's current sources far from the
+rails. The triode devices that set the cascode gates, XMPCT of 4 um and
+XMNCT of 5 um, dropped 0.26 to 0.27 V at 85 C. The PMOS sources therefore
+sat at 0.35 V Vsd and the NMOS sinks at 0.43 V Vds, against saturation
+voltages of 0.23 and 0.22 V. VCM, a quarter of VDD plus 0.3 V from an
+injected current, held the output common mode at 0.605 V at 1.08 V. The
+PMOS cascode had 0.13 V Vsd at rest, below its 0.145 V saturation voltage,
+and a full-scale output of 128 mV on each side pushed the upper output
+into the PMOS cascode and the lower output into the NMOS cascode. The table
+below gives the loop gain Tv of the amplify phase at DC, at rest and with
+256 mV across the outputs, before and after the fix. These are scratch
+ngspice runs on the schematic core with the estimated wire loads of the
+stability bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Before, rest (dB)
+     - Before, 256 mV (dB)
+     - After, rest (dB)
+     - After, 256 mV (dB)
+   * - Typical
+     - 45.9
+     - 44.1
+     - 47.3
+     - 47.3
+   * - Slow
+     - 43.9
+     - 37.7
+     - 45.9
+     - 45.7
+   * - Fast
+     - 47.4
+     - 40.1
+     - 48.5
+     - 43.0
+   * - ss, 1.08 V, 85 C, wcs
+     - 33.6
+     - 24.6
+     - 43.3
+     - 46.3
+   * - tt, 1.08 V, 85 C
+     - 36.9
+     - 25.2
+     - 44.5
+     - 46.7
+   * - ss, 1.32 V, 85 C, wcs
+     - 46.4
+     - 47.3
+     - 47.4
+     - 51.9
+   * - ff, 1.08 V, 85 C, bcs
+     - 39.4
+     - 23.6
+     - 45.4
+     - 44.4
+   * - ss, 1.08 V, -20 C, bcs
+     - 45.2
+     - 43.9
+     - 45.9
+     - 45.7
+   * - ff, 1.32 V, 85 C, wcs
+     - 46.1
+     - 34.5
+     - 48.3
+     - 44.1
+
+Every condition at 1.08 V and 85 C lost about 20 dB at full scale, and the
+ff crossing at 1.08 V was the worst. The sign-off corners, at -20 C or at
+1.32 V, kept 37 dB or more.
+
+37.2 Fix
+--------
+
+The triode devices are shorter, XMPCT 1.5 um and XMNCT 2 um, so the PMOS
+sources now sit at 0.20 to 0.27 V and the NMOS sinks at 0.24 to 0.32 V over
+the ten conditions, 10 to 90 mV above their saturation voltages. VCM is
+half of VDD from the divider alone, and the injection source and its
+cascode are gone. VCM reads 0.536 to 0.544 V at 1.08 V, 0.602 V at 1.2 V
+and 0.664 to 0.671 V at 1.32 V, and VCMC, a quarter of VDD, 0.27, 0.30 and
+0.33 V. At typical both are where they were. At ss, 1.08 V and 85 C the
+output common mode is 0.543 V, the PMOS sources have 0.244 V against a
+saturation voltage of 0.238 V and the sinks 0.308 V against 0.231 V.
+
+Two other fixes were run and not kept. Replicas at the OTA cascodes'
+current density (XMNCD and XMPCD as wide as the OTA cascodes) with the same
+triode devices raised the loop gain to 48 dB, but the bias block's own
+reference cascodes, at the unit density, then lost their headroom. VBN
+rose by 50 mV at slow and the output common mode fell 125 mV below VCM.
+Shorter triode devices with the old VCM reached 40.6 dB at full scale at
+ss, 1.08 V and 85 C, since the output range at 0.605 V common mode does
+not fit the two PMOS saturation voltages above 0.733 V. A smaller injected
+current (XMREFS 1.2 um) gave the same loop gain as the half-VDD divider,
+with VCM still following the resistor corner, 0.50 to 0.62 V at 1.08 V.
+
+37.3 Results
+------------
+
+The table below gives the model bench's figures before (commit f7b4037)
+and after the fix, from ``signoff sim`` runs on the extracted core with the
+schematic bias, DAC and comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - GAIN before
+     - GAIN after
+     - TAU after (ns)
+     - Gain error before (LSB)
+     - Gain error after (LSB)
+   * - Typical
+     - 3.865
+     - 3.876
+     - 7.98
+     - 0.20
+     - 0.27
+   * - Slow
+     - 3.866
+     - 3.885
+     - 7.86
+     - -0.29
+     - -0.23
+   * - Fast
+     - 3.850
+     - 3.861
+     - 8.61
+     - 0.39
+     - 0.44
+   * - ss, 1.08 V, 85 C, wcs
+     - 3.589
+     - 3.827
+     - 9.66
+     - -2.53
+     - -0.63
+   * - tt, 1.08 V, 85 C
+     - 3.642
+     - 3.835
+     - 9.16
+     - -1.67
+     - -0.07
+   * - ss, 1.32 V, 85 C, wcs
+     - 3.837
+     - 3.851
+     - 9.27
+     - -0.56
+     - -0.44
+   * - ff, 1.08 V, 85 C, bcs
+     - 3.684
+     - 3.841
+     - 8.73
+     - -0.81
+     - 0.39
+   * - ss, 1.08 V, -20 C, bcs
+     - 3.865
+     - 3.872
+     - 7.29
+     - 0.69
+     - 0.73
+   * - ff, 1.32 V, 85 C, wcs
+     - 3.850
+     - 3.870
+     - 9.24
+     - -0.54
+     - -0.40
+
+Before the fix the model at tt, 1.08 V and 85 C also read dnl_lsb 0.625.
+After it every condition reads 0.125. At ss, 1.08 V and 85 C the tester
+reads 4, 12, 19 and 27 (step_error 1), and the scratch copy of the convert
+deck reads 0.932 of four times the column step for 15.4 mV and 0.918 for
+82.1 mV, against 0.959 and 0.954 at typical. The loss no longer grows with
+the signal. What remains is settling. The input pair runs in weak
+inversion at a fixed current, so its gm and the amplify phase's bandwidth
+fall with temperature, and TAU is 9.7 ns against 8.0 ns at typical.
+
+The column sink's cascode shares VBPC, so the channel's column steps
+moved against the bench pixel's, and the hit table was calibrated again
+(section 36), first without channel logs and then from one convert run at
+each of the six corners. The checking runs read every input within 0.05
+LSB of its code centre (input_margin_lsb 0.450 to 0.492). The convert
+bench reads code_error 0 at the three sign-off corners and at ff with
+1.08 V, and 1 at ss with bcs passives (53.01 mV reads 27) and at ff with
+wcs passives (52.95 mV reads 25). At ss, 1.08 V and 85 C it reads 15.44,
+32.14, 47.46, 61.88 and 80.40 mV as 7, 15, 23, 29 and 31, code_error 1, the
+two misses lying 0.07 and 0.06 LSB from their transitions.
+
+37.4 Other rows after the fix
+-----------------------------
+
+The table below gives the other benches that the bias reaches, from
+``signoff sim`` runs of the fixed bias on the extracted core, against the
+README's figures before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - startup
+     - settle_ns
+     - 465
+     - 425
+     - 475
+   * - stability
+     - pm_deg
+     - 72.5
+     - 67.4
+     - 74.7
+   * - switches
+     - ron_kohm, stress_v
+     - 1.368, 1.426
+     - 7.396, 1.369
+     - 0.657, 1.469
+   * - injection
+     - residual_lsb
+     - 0.093
+     - 0.158
+     - 0.053
+   * - tester
+     - step_error
+     -
+     -
+     - 0
+   * - wake
+     - wake_ns
+     - 250
+     -
+     - 250
+   * - ramp
+     - step_spread_pct, code_diff
+     - 2.95, 1
+     -
+     -
+
+The noise bench at slow and 85 C reads 362.0 uV against 377.8 uV before.
+The startup bench at fast settles the core preset low 40 ns later than
+before (475 against 435 ns), since the output common mode it settles to
+is 16 mV higher with VCM at half of 1.32 V. The startup bench at slow and
+85 C reads 465 ns, so the core starts there as well.
+
+The power bench at fast then stopped with ``timestep too small`` at
+551.9 ns, while the comparator's output latch flipped in the first
+conversion. Scratch copies of the deck stopped at the same instant with
+0.15 and 0.25 ns step limits, with maxord=2, with abstol=1e-11, with
+vntol=1e-5, and with a 1 TOhm leak on the photodiode (then naming node
+vref), and at 300 ns with chgtol=1e-13. They ran past it with reltol=1e-4
+(19.9 minutes to 700 ns), chgtol=1e-16 (19.7 minutes to 600 ns) and
+reltol=3e-4 (14.4 minutes to 700 ns, against 8.8 minutes to the stop at
+1e-3). The power deck now sets reltol=3e-4. With it the power bench reads at typical
+283.0 uW, 0.076 uA and code_error 0, and at fast 352.3 uW, 0.490 uA and
+code_error 0, in about 27 minutes at each corner against about 13 before.
+Active power at typical was 275.5 uW before the fix at 1e-3.

@@ -219,3 +219,25 @@ second reading of the changed plan by a reviewer who had no part in it.
        ``signoff/cds.limits.toml``. The stability bench adds the core's
        extracted wire loads as cparasitic.
      - signoff run on signoff/cds.toml (core_startup, DRC, LVS), stability
+
+4. Review at 1.08 V and 85 C
+============================
+
+The row below covers slow transistors at the low supply and the hot end of
+the temperature range, which none of the sign-off corners held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - At ss, 1.08 V and 85 C the OTA's cascodes left saturation and upper
+       codes read two to three low.
+     - Blocking
+     - Shorter cascode-gate triode devices, VCM at half of VDD.
+     - tester_steps_hot, conversion_hot
