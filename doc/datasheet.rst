@@ -197,13 +197,12 @@ back. VALID stays low until the first code is delivered.
 =============================
 
 The table below gives the figures of the sign-off run in the clean-clone CI
-run of commit cb2f4b8, with ``../shared`` beside it. Each line names its bench
-and the netlist it ran: M for the real-number model with parameters from block
-runs on the extracted core, S for schematics, E for the channel with the drawn
-core extracted (capacitance only) and the other blocks on their schematics.
-VREF was 90 mV in that run. At 92 mV the convert, injection, noise,
-stability, offset and model benches were run again with ``signoff sim`` at
-the corners that section 7 names, and the other rows were not.
+run of commit 8841ba7, with ``../shared`` beside it and VREF at 92 mV. Each
+line names its bench and the netlist it ran: M for the real-number model with
+parameters from block runs on the extracted core, S for schematics, E for the
+channel with the drawn core extracted (capacitance only) and the other blocks
+on their schematics. The lines at 85 C in the slow column run the slow
+corner with the temperature raised to 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +220,14 @@ the corners that section 7 names, and the other rows were not.
      - 0 LSB at typical, 1 LSB
      - 0
      - 0
+     - 0
+     - E
+   * - Code error at 85 C (project row)
+     - convert
+     - 1 LSB
+     -
      - 1
+     -
      - E
    * - Missing codes, 32 conversions over codes 8 to 23
      - ramp
@@ -240,9 +246,9 @@ the corners that section 7 names, and the other rows were not.
    * - Column step spread on the same ramp (project row)
      - ramp
      - 5%
-     - 3.23%
-     - 4.25%
-     - 1.56%
+     - 2.95%
+     - 2.25%
+     - 3.82%
      - E
    * - Full-scale DNL, 256-step ramp
      - model
@@ -252,11 +258,11 @@ the corners that section 7 names, and the other rows were not.
      - 0.125
      - M
    * - Model codes against transistor codes, 32-conversion ramp
-     - agreement
+     - ramp
      - 1 code
-     - 0
      - 1
-     - 0
+     - 1
+     - 1
      - M, E
    * - Tester steps against their ideal codes
      - tester
@@ -265,12 +271,19 @@ the corners that section 7 names, and the other rows were not.
      - 0
      - 0
      - E
+   * - Tester steps at 85 C (project row)
+     - tester
+     - 1 LSB
+     -
+     - 1
+     -
+     - E
    * - Residual charge injection, input-referred
      - injection
      - 0.25 LSB
-     - 0.147
-     - 0.229
-     - 0.098
+     - 0.093
+     - 0.159
+     - 0.053
      - E
    * - Switch on-resistance at 1.08 V and -20 C
      - switches
@@ -289,7 +302,7 @@ the corners that section 7 names, and the other rows were not.
    * - Input-referred offset, sigma of 30 fixed-seed samples
      - offset
      - 2 mV
-     - 1.087
+     - 1.112
      -
      -
      - E
@@ -297,13 +310,13 @@ the corners that section 7 names, and the other rows were not.
      - noise
      - 600 uV
      -
-     - 377.8
+     - 362.0
      -
      - E
    * - Active power at 5 MS/s
      - power
      - 300 uW
-     - 275.3
+     - 283.0
      -
      -
      - E
@@ -312,12 +325,12 @@ the corners that section 7 names, and the other rows were not.
      - 1 uA
      -
      -
-     - 0.489
+     - 0.490
      - E
    * - Code error of the first conversions after a wake, logic as kit cells (project row)
      - power
      - 1 LSB
-     - 1
+     - 0
      -
      - 0
      - E
@@ -331,30 +344,30 @@ the corners that section 7 names, and the other rows were not.
    * - OTA phase margin in every switch phase
      - stability
      - 60 deg min
-     - 73.1
-     - 66.4
-     - 75.1
+     - 72.5
+     - 67.4
+     - 74.7
      - S
    * - CMFB phase margin
      - stability
      - 45 deg min
-     - 91.6
-     - 93.1
-     - 90.9
+     - 88.5
+     - 95.1
+     - 88.4
      - S
    * - VCM and VCMC buffer phase margins (project rows)
      - stability
      - 60 deg min
-     - 74.7, 81.7
-     - 74.1, 80.7
-     - 76.8, 82.6
+     - 84.0, 86.5
+     - 83.8, 86.7
+     - 84.4, 86.3
      - S
    * - Output common mode settled after power-up from either rail
      - startup
      - 500 ns
-     - 425
      - 465
-     - 435
+     - 425
+     - 475
      - E
    * - Sequencer bench failures and unknown outputs after reset
      - logic
@@ -380,12 +393,12 @@ the corners that section 7 names, and the other rows were not.
 
 The switches and stability benches run the switches, drivers and loop on their
 schematics, and the stability bench adds the core's extracted wire loads as
-cparasitic. The offset samples have a mean of 0.11 mV and lie on a grid of at
-most 0.164 mV at the input. The stretch goals are a noise of 400 uV, met, and
+cparasitic. The offset samples have a mean of -0.31 mV and lie on a grid of at
+most 0.158 mV at the input. The stretch goals are a noise of 400 uV, met, and
 a wake of 200 ns, not met. The column step spread is a project row that
 measures the ramp's own column steps, which the ramp deck simulates at reltol
 1e-4. The power-down current splits at fast into 39.9 nA for the logic behind
-its header, 53.8 nA for the always-on isolation cells, 352.4 nA for the analog
+its header, 53.8 nA for the always-on isolation cells, 353.9 nA for the analog
 blocks with the clock buffer and 42.7 nA at the IBIAS pin.
 
 7. Transfer and linearity
@@ -395,8 +408,8 @@ The model bench takes the CDS gain, the amplifier's memory of the previous
 conversion, the comparator node's division, the offset, the amplify time
 constant, each DAC bit's step and the wake time from one run of the
 extracted core with the bias, DAC and comparator at each corner. The table
-below gives the parameters from ``signoff sim`` runs of the model bench with
-VREF at 92 mV.
+below gives the parameters from the model bench in the CI run of commit
+8841ba7.
 
 .. list-table::
    :header-rows: 1
@@ -406,40 +419,40 @@ VREF at 92 mV.
      - Slow
      - Fast
    * - CDS gain, OTA output over column step
-     - 3.838
-     - 3.878
-     - 3.814
+     - 3.876
+     - 3.885
+     - 3.861
    * - Comparator node over OTA output
-     - 0.5805
-     - 0.5841
-     - 0.5745
+     - 0.5797
+     - 0.5840
+     - 0.5738
    * - Offset at the comparator node
-     - -0.39 mV
-     - 0.21 mV
-     - -0.77 mV
+     - -0.44 mV
+     - -0.56 mV
+     - -0.52 mV
    * - Amplify time constant
-     - 7.90 ns
-     - 7.76 ns
-     - 8.66 ns
+     - 7.98 ns
+     - 7.86 ns
+     - 8.61 ns
    * - DAC steps on the comparator node, bit 4 to bit 0 (mV)
-     - 71.20, 35.60, 17.80, 8.899, 4.449
-     - 72.50, 36.25, 18.13, 9.063, 4.531
-     - 69.70, 34.85, 17.43, 8.715, 4.359
+     - 71.19, 35.59, 17.80, 8.898, 4.449
+     - 72.49, 36.25, 18.12, 9.063, 4.531
+     - 69.70, 34.85, 17.43, 8.716, 4.359
    * - Wake, bias nodes within 1% after PWR_ON
-     - 180 ns
-     - 250 ns
-     - 210 ns
+     - 120 ns
+     - 160 ns
+     - 100 ns
 
-The gain from column to comparator node is 2.228, 2.265 and 2.191, so one LSB
-of 2 mV moves the node by 4.46, 4.53 and 4.38 mV against a DAC unit of 4.45,
-4.53 and 4.36 mV. In the CI run of commit cb2f4b8, with VREF at 90 mV, the
-transistors' code transitions at slow lay above the model's, and 15 of the
-32 codes of the ramp differed by one, the transistor code being the lower.
-At typical and fast every code agreed.
+The gain from column to comparator node is 2.247, 2.269 and 2.215, so one LSB
+of 2 mV moves the node by 4.49, 4.54 and 4.43 mV against a DAC unit of 4.45,
+4.53 and 4.36 mV. In the CI run of commit 8841ba7 the ramp's transistor and
+model codes differed by one in 9 of the 32 conversions at typical and 5 at
+fast, the transistor code being the lower, and in 4 at slow, the transistor
+code being the higher.
 
 The real-number model then converts a ramp of 256 column steps, 0.25 mV
 apart, across the full scale. The figure below, drawn from the CI run of
-commit cb2f4b8 at 90 mV, shows its transfer at typical and its DNL at each
+commit 8841ba7 at 92 mV, shows its transfer at typical and its DNL at each
 corner.
 
 .. image:: torcol_model_transfer.png
@@ -515,8 +528,9 @@ corner. It is lowest at ss, 1.08 V and 85 C, where the CDS stage settles
 with a time constant of 9.7 ns against 8.0 ns at typical, because the
 input pair's transconductance falls with temperature at a fixed current.
 
-The agreement bench converts the ramp bench's 32 inputs on transistors and
-on the model with that corner's parameters. The figure below shows both.
+The ramp bench converts its 32 inputs on transistors and on the model with
+that corner's parameters. The figure below, from the CI run of commit
+8841ba7, shows both.
 
 .. image:: torcol_agreement.png
 
@@ -524,11 +538,11 @@ on the model with that corner's parameters. The figure below shows both.
 ======================
 
 Drive PWR_ON low and stop the clock in its low phase to power down. The
-channel then draws 0.489 uA at fast, 1.32 V and 85 C. Raise PWR_ON and restart
+channel then draws 0.490 uA at fast, 1.32 V and 85 C. Raise PWR_ON and restart
 the clock to wake. The clock may start late, and the first conversion starts
 eleven clock cycles after the synchroniser has passed PWR_ON. Every conversion
 starting 500 ns or more after PWR_ON gives the steady code at every corner,
-and in the CI run of commit cb2f4b8 every conversion from 250 ns on did. The
+and in the CI run of commit 8841ba7 every conversion from 250 ns on did. The
 figure below shows the codes of the wake bench's five wakes at typical, one
 line for each delay of the clock.
 
@@ -562,8 +576,9 @@ code at zero.
    128 and 192 mV). The expected codes are R + 8, R + 16 and R + 24, each
    within 1 LSB.
 
-In the tester bench of the CI run of commit cb2f4b8 the reference code R was
-4, and the three steps gave 12, 20 and 28, at typical, slow and fast alike.
+In the tester bench of the CI run of commit 8841ba7 the reference code R was
+4, and the three steps gave 12, 20 and 28, at typical, slow and fast alike. At
+the slow corner with 85 C they gave 12, 19 and 27.
 
 The conversion boundaries follow from PWR_ON. The first conversion starts on
 the thirteenth rising clock edge after PWR_ON rises, two for the synchroniser,
@@ -576,7 +591,7 @@ ten cycles.
 The CDS core with its OTA, CMFB, switches, drivers and capacitor arrays is
 drawn from kit PCells by ``layout/torcol_cds.py``. It measures 127.3 by 291.4
 um (37,095 um2) and passes KLayout DRC and netgen LVS in the CI run of commit
-cb2f4b8. The figure below shows it.
+8841ba7. The figure below shows it.
 
 .. image:: torcol_cds_layout.png
 

@@ -2380,5 +2380,6 @@ vref), and at 300 ns with chgtol=1e-13. They ran past it with reltol=1e-4
 reltol=3e-4 (14.4 minutes to 700 ns, against 8.8 minutes to the stop at
 1e-3). The power deck now sets reltol=3e-4. With it the power bench reads at typical
 283.0 uW, 0.076 uA and code_error 0, and at fast 352.3 uW, 0.490 uA and
-code_error 0, in about 27 minutes at each corner against about 13 before.
+code_error 0. These two ``signoff sim`` runs took about 27 minutes each,
+beside three other runs.
 Active power at typical was 275.5 uW before the fix at 1e-3.

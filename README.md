@@ -19,40 +19,44 @@ capacitor in its own driver, so no rail above VDD is needed.
 
 The table below gives the figures of the sign-off rows. Each comes from the
 `signoff run` of `signoff/torcol.toml` that `bash .ci/run` started in a clean
-clone of commit cb2f4b8 with `../shared` beside it. That run ended in SIGNOFF
+clone of commit 8841ba7 with `../shared` beside it. That run ended in SIGNOFF
 PASS. The convert, ramp, tester, injection, offset, noise, power, wake and
-startup benches and the agreement bench's transistor ramp run on the extracted
-core (E). The switches bench runs the switches and drivers from their
-schematics (S), and the stability bench opens the loop inside the core's
-schematic and adds the core's wire loads from the extraction as cparasitic
-(S). The model rows come from the real-number model (M) with parameters from
-block runs on the extracted core, the logic rows from the RTL in Icarus and
-the flow rows from the routed sequencer.
+startup benches run on the extracted core (E). The switches bench runs the
+switches and drivers from their schematics (S), and the stability bench opens
+the loop inside the core's schematic and adds the core's wire loads from the
+extraction as cparasitic (S). The model rows come from the real-number model
+(M) with parameters from block runs on the extracted core, and the ramp's
+code_diff compares the transistor ramp with the model (M, E). The logic rows
+come from the RTL in Icarus and the flow rows from the routed sequencer. The
+two hot rows run the slow corner with the temperature raised to 85 C.
 
 | Row | Figure | Limit | Typical | Slow | Fast | View | Status |
 |---|---|---|---|---|---|---|---|
 | conversion_typical | convert.code_error | 0 LSB | 0 | | | E | met |
-| conversion | convert.code_error | 1 LSB | 0 | 0 | 1 | E | met |
+| conversion | convert.code_error | 1 LSB | 0 | 0 | 0 | E | met |
+| convert_inputs (project) | convert.input_margin_lsb | 0.4 LSB min | 0.450 | 0.474 | 0.457 | E | met |
+| conversion_hot (project) | convert.code_error, 85 C | 1 LSB | | 1 | | E | met |
 | codes_present | ramp.missing_codes | 0 | 0 | 0 | 0 | E | met |
 | monotonic | ramp.reversals | 0 | 0 | 0 | 0 | E | met |
-| ramp_steps (project) | ramp.step_spread_pct | 5% | 3.23 | 4.25 | 1.56 | E | met |
+| ramp_steps (project) | ramp.step_spread_pct | 5% | 2.95 | 2.25 | 3.82 | E | met |
 | dnl | model.dnl_lsb | 0.5 LSB | 0.125 | 0.125 | 0.125 | M | met |
-| model_agreement | agreement.code_diff | 1 code | 0 | 1 | 0 | M, E | met |
+| model_agreement | ramp.code_diff | 1 code | 1 | 1 | 1 | M, E | met |
 | tester_steps | tester.step_error | 1 LSB | 0 | 0 | 0 | E | met |
-| charge_injection | injection.residual_lsb | 0.25 LSB | 0.147 | 0.229 | 0.098 | E | met |
+| tester_steps_hot (project) | tester.step_error, 85 C | 1 LSB | | 1 | | E | met |
+| charge_injection | injection.residual_lsb | 0.25 LSB | 0.093 | 0.159 | 0.053 | E | met |
 | switch_conduction | switches.ron_kohm | 10 kOhm | | 7.40 | | S | met |
 | switch_stress (project) | switches.stress_v | 1.5 V | 1.426 | 1.369 | 1.469 | S | met |
-| offset_sigma | offset.offset_mv, sigma of 30 | 2 mV | 1.09 | | | E | met |
-| noise | noise.noise_uv, 85 C | 600 uV | | 377.8 | | E | met |
-| active_power | power.active_uw | 300 uW | 275.3 | | | E | met |
-| powerdown_current | power.powerdown_ua | 1 uA | | | 0.489 | E | met |
-| power_conversion (project) | power.code_error | 1 LSB | 1 | | 0 | E | met |
+| offset_sigma | offset.offset_mv, sigma of 30 | 2 mV | 1.11 | | | E | met |
+| noise | noise.noise_uv, 85 C | 600 uV | | 362.0 | | E | met |
+| active_power | power.active_uw | 300 uW | 283.0 | | | E | met |
+| powerdown_current | power.powerdown_ua | 1 uA | | | 0.490 | E | met |
+| power_conversion (project) | power.code_error | 1 LSB | 0 | | 0 | E | met |
 | wake | wake.wake_ns | 500 ns | 250 | 250 | 250 | E | met |
-| stability | stability.pm_deg | 60 deg min | 73.1 | 66.4 | 75.1 | S | met |
-| cm_stability | stability.pm_cm_deg | 45 deg min | 91.6 | 93.1 | 90.9 | S | met |
-| vcm_stability (project) | stability.pm_vcm_deg | 60 deg min | 74.7 | 74.1 | 76.8 | S | met |
-| vcmc_stability (project) | stability.pm_vcmc_deg | 60 deg min | 81.7 | 80.7 | 82.6 | S | met |
-| startup | startup.settle_ns | 500 ns | 425 | 465 | 435 | E | met |
+| stability | stability.pm_deg | 60 deg min | 72.5 | 67.4 | 74.7 | S | met |
+| cm_stability | stability.pm_cm_deg | 45 deg min | 88.5 | 95.1 | 88.4 | S | met |
+| vcm_stability (project) | stability.pm_vcm_deg | 60 deg min | 84.0 | 83.8 | 84.4 | S | met |
+| vcmc_stability (project) | stability.pm_vcmc_deg | 60 deg min | 86.5 | 86.7 | 86.3 | S | met |
+| startup | startup.settle_ns | 500 ns | 465 | 425 | 475 | E | met |
 | logic_bench | logic.failures | 0 | 0 | | | RTL | met |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | RTL | met |
 | flow_setup | flow.setup_slack_ns | 0 ns min | 0.746 | | | routed | met |
@@ -61,11 +65,11 @@ the flow rows from the routed sequencer.
 
 Besides those rows, the power bench splits the power-down current at fast into
 the logic behind its header (39.9 nA), the always-on isolation cells
-(53.8 nA), the analog blocks with the clock buffer (352.4 nA) and the IBIAS
+(53.8 nA), the analog blocks with the clock buffer (353.9 nA) and the IBIAS
 pin (42.7 nA). The analog branch is over its 300 nA budget line and the
-total is within the limit. The 30 offset samples have a mean of 0.11 mV and
-fall on a grid of at most 0.164 mV at the input. The stretch row
-noise_stretch (400 uV) is met at 377.8 uV, and wake_stretch (200 ns) is not,
+total is within the limit. The 30 offset samples have a mean of -0.31 mV and
+fall on a grid of at most 0.158 mV at the input. The stretch row
+noise_stretch (400 uV) is met at 362.0 uV, and wake_stretch (200 ns) is not,
 since the first conversion starts 250 ns after PWR_ON. The flow and logic rows
 sit at the typical corner because the flow times its own slow and fast
 Liberty corners and logic simulation has no corner.
@@ -90,49 +94,48 @@ extracted core. That run ended in SIGNOFF OPEN, with only core_startup open.
 | DRC (KLayout deck) | 0 errors |
 | LVS (netgen) | match |
 | Area | 37,095 um2 (127.3 by 291.4 um) |
-| core_startup | 425, 465 and 435 ns at typical, slow and fast, limit 500 ns, pending until the bias, DAC and comparator are drawn |
+| core_startup | 465, 425 and 475 ns at typical, slow and fast, limit 500 ns, pending until the bias, DAC and comparator are drawn |
 | Planted fault `layout_gate_via_mirror` | caught by LVS |
 
 ![Drawn CDS core](doc/torcol_cds_layout.png)
 
 ## 3. Run time
 
-The clean-clone CI run took 3150 s (52.5 minutes) on eight cores, with 16484 s
-of user CPU, against the aim of 30 minutes, which is not met. Each ngspice run
-uses one thread, and the sign-off runs eight of them at a time. The table
-below gives the seconds of each run in that CI run, from the time stamps of
-its run folder. Each run holds one core (the flow two threads), so its seconds
-stand for its CPU seconds. The ramp deck runs at reltol 1e-4 (design notes,
-section 31), and the agreement bench runs the same deck. The agreement bench
-starts after the benches of the earlier rows, about 1260 s into the channel's
-sign-off, and its three transistor ramps then run nearly alone to the end. A
-later clean-clone CI run of commit 2677bd4, which corrects the model's test
-path, gave the same figures in 3339 s (55.6 minutes) with 17544 s of user CPU.
+The clean-clone CI run of commit 8841ba7 took 2705 s (45.1 minutes) on eight
+cores, against the aim of 30 minutes, which is not met. Each ngspice run uses
+one thread. The two configurations run side by side, so the machine ran more
+runs than it has cores for most of the time, and each run's seconds below
+count time shared with the others. The table below gives the seconds of each
+run in that CI run, from the time stamps of its run folder. Together they add
+up to 15,733 s for the channel and 555 s for the drawn core. The ramp deck
+runs at reltol 1e-4 (design notes, section 31) and the power deck at reltol
+3e-4 (section 37.4). The power bench started about 1150 s into the channel's
+sign-off and ended it.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
-| convert | 1.61 us | 162 s | 168 s | 165 s |
-| ramp (32 conversions and the settling conversions) | 7.82 us | 1586 s | 1625 s | 1556 s |
-| agreement (block run, the ramp deck and the model) | 1.02 us and 7.82 us | 1636 s | 1708 s | 1567 s |
-| model (block run and the model) | 1.02 us | 25 s | 25 s | 26 s |
-| tester | 2.29 us | 249 s | 252 s | 229 s |
-| injection | 1.0 us | 108 s | 118 s | 102 s |
-| offset, 30 samples | 0.91 us of the core each | 1393 s (46 s a sample) | | |
-| noise | .noise at 85 C | | 16 s | |
-| power | 1.745 us | 612 s | | 620 s |
-| wake | 7.81 us | 601 s | 625 s | 597 s |
-| switches | 0.48 us | 33 s | 34 s | 31 s |
-| startup | 0.8 us | 47 s | 45 s | 46 s |
-| stability | AC | 15 s | 19 s | 13 s |
-| flow | routed sequencer | 76 s | | |
-| logic | Icarus | 3 s | | |
-| startup of `signoff/cds.toml` | 0.8 us | 59 s | 63 s | 69 s |
+| convert | 1.61 us | 264 s | 242 s | 281 s |
+| convert at 85 C | 1.61 us | | 153 s | |
+| ramp (block run, 32 conversions and the model) | 1.02 us and 7.82 us | 1252 s | 1153 s | 1277 s |
+| model (block run and the model) | 1.02 us | 64 s | 75 s | 72 s |
+| tester | 2.29 us | 388 s | 318 s | 322 s |
+| tester at 85 C | 2.29 us | | 217 s | |
+| injection | 1.0 us | 134 s | 127 s | 158 s |
+| offset, 30 samples | 0.91 us of the core each | 3416 s (114 s a sample) | | |
+| noise | .noise at 85 C | | 41 s | |
+| power | 1.745 us | 1371 s | | 1365 s |
+| wake | 7.81 us | 783 s | 691 s | 754 s |
+| switches | 0.48 us | 74 s | 75 s | 57 s |
+| startup | 0.8 us | 120 s | 102 s | 108 s |
+| stability | AC | 41 s | 31 s | 30 s |
+| flow | routed sequencer | 171 s | | |
+| logic | Icarus | 6 s | | |
+| startup of `signoff/cds.toml` | 0.8 us | 186 s | 181 s | 188 s |
 
-On the extracted core the convert bench takes about 20 s per 200 ns
-conversion at typical (162 s for eight conversion periods), and the ramp
-about 44 s at its tighter tolerance, against the aim of 10 s, which is not
-met. Design notes section 28 records the simulator options compared for
-cost.
+In `signoff sim` runs with fewer runs than cores, the convert bench took
+about 100 s at typical, about 12 s per 200 ns conversion period, against the
+aim of 10 s. Design notes section 28 records the simulator options compared
+for cost.
 
 ## 4. Commands
 
