@@ -2211,7 +2211,7 @@ and 0.664 to 0.671 V at 1.32 V, and VCMC, a quarter of VDD, 0.27, 0.30 and
 output common mode is 0.543 V, the PMOS sources have 0.244 V against a
 saturation voltage of 0.238 V and the sinks 0.308 V against 0.231 V.
 
-Two other fixes were run and not kept. Replicas at the OTA cascodes'
+Three other fixes were run and not kept. Replicas at the OTA cascodes'
 current density (XMNCD and XMPCD as wide as the OTA cascodes) with the same
 triode devices raised the loop gain to 48 dB, but the bias block's own
 reference cascodes, at the unit density, then lost their headroom. VBN
