@@ -524,7 +524,7 @@ that the parameters give directly. It is no sign-off figure.
 The gain error stays within 0.73 LSB at full scale. It is highest at ss
 with bcs passives, where the capacitor ratio is high and the part of the
 comparator nodes' capacitance that is MOS and wire does not follow the MIM
-corner. It is lowest at ss, 1.08 V and 85 C, where the CDS stage settles
+corner. It is most negative at ss, 1.08 V and 85 C, where the CDS stage settles
 with a time constant of 9.7 ns against 8.0 ns at typical, because the
 input pair's transconductance falls with temperature at a fixed current.
 

@@ -2226,8 +2226,8 @@ with VCM still following the resistor corner, 0.50 to 0.62 V at 1.08 V.
 ------------
 
 The table below gives the model bench's figures before (commit f7b4037)
-and after the fix, from ``signoff sim`` runs on the extracted core with the
-schematic bias, DAC and comparator.
+and after the fix (commit 2c5f540), from ``signoff sim`` runs on the
+extracted core with the schematic bias, DAC and comparator.
 
 .. list-table::
    :header-rows: 1
@@ -2296,7 +2296,7 @@ schematic bias, DAC and comparator.
 Before the fix the model at tt, 1.08 V and 85 C also read dnl_lsb 0.625.
 After it every condition reads 0.125. At ss, 1.08 V and 85 C the tester
 reads 4, 12, 19 and 27 (step_error 1), and the scratch copy of the convert
-deck reads 0.932 of four times the column step for 15.4 mV and 0.918 for
+deck on the extracted core reads 0.932 of four times the column step for 15.4 mV and 0.918 for
 82.1 mV, against 0.959 and 0.954 at typical. The loss no longer grows with
 the signal. What remains is settling. The input pair runs in weak
 inversion at a fixed current, so its gm and the amplify phase's bandwidth
@@ -2317,8 +2317,8 @@ two misses lying 0.07 and 0.06 LSB from their transitions.
 -----------------------------
 
 The table below gives the other benches that the bias reaches, from
-``signoff sim`` runs of the fixed bias on the extracted core, against the
-README's figures before it.
+``signoff sim`` runs at commit 2c5f540 on the extracted core, with the
+switches and stability benches on their schematics.
 
 .. list-table::
    :header-rows: 1

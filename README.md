@@ -105,7 +105,8 @@ The clean-clone CI run of commit 8841ba7 took 2705 s (45.1 minutes) on eight
 cores, against the aim of 30 minutes, which is not met. Each ngspice run uses
 one thread. The two configurations run side by side, so the machine ran more
 runs than it has cores for most of the time, and each run's seconds below
-count time shared with the others. The table below gives the seconds of each
+count time shared with the others, so they are an upper bound on its CPU
+seconds. The run was not timed for user CPU. The table below gives the seconds of each
 run in that CI run, from the time stamps of its run folder. Together they add
 up to 15,733 s for the channel and 555 s for the drawn core. The ramp deck
 runs at reltol 1e-4 (design notes, section 31) and the power deck at reltol
