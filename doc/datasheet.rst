@@ -132,7 +132,7 @@ their worst case) and fast (ff, 1.32 V, 85 C, passives at their best case).
      -
      - 1 pF
      -
-   * - Column step Vrst - Vsig
+   * - Column step Vrst - Vsig, settled at both samples
      - 0 mV
      -
      - 64 mV
@@ -167,7 +167,9 @@ from the conversion start, which is a rising clock edge.
      - Cs moves Cs(Vrst - Vsig) onto Cf
    * - 90
      - HOLD opens
-     - CMPP and CMPN freeze. The column is ignored until the next AZ
+     - CMPP and CMPN freeze. A hit before the next AZ is converted in the
+       next conversion, and moves the held nodes of the conversion in
+       progress by a fraction of an LSB
    * - 100 to 200
      - SAR
      - DAC bit set on each rising edge from 100 ns, comparator fired in the second half of each cycle, MSB first
@@ -175,12 +177,12 @@ from the conversion start, which is a rising clock edge.
      - Result
      - CODE and VALID update as the next conversion starts
 
-The code is floor((Vrst - Vsig) / 2 mV), clipped to 0 and 31. A pixel hit
-that arrives between HOLD opening and the next AZ opening is converted in
-that next conversion. One that arrives between the end of PIXRST and HOLD
-opening disturbs the conversion in progress, so 30 ns in each 200 ns are
-dead time for hits, and one between AZ opening and PIXRST is cleared by the
-pixel reset.
+The code is floor((Vrst - Vsig) / 2 mV), clipped to 0 and 31. This holds for
+a column that has settled at both samples, as with hits. A column that still
+moves while it is sampled, as under steady light, reads low. A pixel hit
+that arrives between the end of PIXRST and HOLD opening disturbs the
+conversion in progress, so 30 ns in each 200 ns are dead time for hits. One
+between AZ opening and PIXRST is cleared by the pixel reset.
 
 5.2 Wake
 --------

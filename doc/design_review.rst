@@ -241,3 +241,25 @@ the temperature range, which none of the sign-off corners held.
      - Blocking
      - Shorter cascode-gate triode devices, VCM at half of VDD.
      - tester_steps_hot, conversion_hot
+
+5. Review of the datasheet's conversion timing
+==============================================
+
+The row below covers two statements of the datasheet's conversion timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Section 5.1 claimed the transfer for any column and a column ignored
+       after HOLD. A column moving while sampled reads low, and a later hit
+       moves the held nodes.
+     - Minor
+     - Section 5.1 names both limits.
+     - No bench
