@@ -101,37 +101,39 @@ extracted core. That run ended in SIGNOFF OPEN, with only core_startup open.
 
 ## 3. Run time
 
-The clean-clone CI run of commit 8841ba7 took 2705 s (45.1 minutes) on eight
-cores, against the aim of 30 minutes, which is not met. Each ngspice run uses
-one thread. The two configurations run side by side, so the machine ran more
-runs than it has cores for most of the time, and each run's seconds below
-count time shared with the others, so they are an upper bound on its CPU
-seconds. The run was not timed for user CPU. The table below gives the seconds of each
-run in that CI run, from the time stamps of its run folder. Together they add
-up to 15,733 s for the channel and 555 s for the drawn core. The ramp deck
-runs at reltol 1e-4 (design notes, section 31) and the power deck at reltol
-3e-4 (section 37.4). The power bench started about 1150 s into the channel's
-sign-off and ended it.
+The clean-clone CI run of commit d678cc6 took 2857 s (47.6 minutes) on eight
+cores, against the aim of 30 minutes, which is not met. The whole of
+`bash .ci/run` used 16,774 s of user CPU and 80 s of system CPU. Its sign-off
+figures are the same as those of the run of commit 8841ba7 in section 1, at
+the worst corner of each row, which is what its report holds. Each ngspice run
+uses one thread. The two configurations run side by side, so the machine ran
+more runs than it has cores for most of the time. The table below gives the
+seconds of each run from the time stamps of its run folder. They count time
+shared with the other runs, so they are an upper bound on each run's CPU
+seconds, and they add up to 16,417 s for the channel and 502 s for the drawn
+core. The ramp deck runs at reltol 1e-4 (design notes, section 31) and the
+power deck at reltol 3e-4 (section 37.4). The power bench started about
+1070 s into the channel's sign-off and ended it.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
-| convert | 1.61 us | 264 s | 242 s | 281 s |
-| convert at 85 C | 1.61 us | | 153 s | |
-| ramp (block run, 32 conversions and the model) | 1.02 us and 7.82 us | 1252 s | 1153 s | 1277 s |
-| model (block run and the model) | 1.02 us | 64 s | 75 s | 72 s |
-| tester | 2.29 us | 388 s | 318 s | 322 s |
-| tester at 85 C | 2.29 us | | 217 s | |
-| injection | 1.0 us | 134 s | 127 s | 158 s |
-| offset, 30 samples | 0.91 us of the core each | 3416 s (114 s a sample) | | |
-| noise | .noise at 85 C | | 41 s | |
-| power | 1.745 us | 1371 s | | 1365 s |
-| wake | 7.81 us | 783 s | 691 s | 754 s |
-| switches | 0.48 us | 74 s | 75 s | 57 s |
-| startup | 0.8 us | 120 s | 102 s | 108 s |
-| stability | AC | 41 s | 31 s | 30 s |
-| flow | routed sequencer | 171 s | | |
-| logic | Icarus | 6 s | | |
-| startup of `signoff/cds.toml` | 0.8 us | 186 s | 181 s | 188 s |
+| convert | 1.61 us | 238 s | 224 s | 250 s |
+| convert at 85 C | 1.61 us | | 192 s | |
+| ramp (block run, 32 conversions and the model) | 1.02 us and 7.82 us | 1158 s | 1115 s | 1212 s |
+| model (block run and the model) | 1.02 us | 90 s | 77 s | 92 s |
+| tester | 2.29 us | 327 s | 293 s | 317 s |
+| tester at 85 C | 2.29 us | | 296 s | |
+| injection | 1.0 us | 137 s | 140 s | 142 s |
+| offset, 30 samples | 0.91 us of the core each | 3292 s (110 s a sample) | | |
+| noise | .noise at 85 C | | 33 s | |
+| power | 1.745 us | 1611 s | | 1597 s |
+| wake | 7.81 us | 892 s | 862 s | 921 s |
+| switches | 0.48 us | 74 s | 90 s | 73 s |
+| startup | 0.8 us | 130 s | 128 s | 111 s |
+| stability | AC | 35 s | 48 s | 38 s |
+| flow | routed sequencer | 175 s | | |
+| logic | Icarus | 7 s | | |
+| startup of `signoff/cds.toml` | 0.8 us | 179 s | 148 s | 175 s |
 
 In `signoff sim` runs with fewer runs than cores, the convert bench took
 about 100 s at typical, about 12 s per 200 ns conversion period, against the
