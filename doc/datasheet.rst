@@ -459,15 +459,16 @@ corner.
 
 .. image:: torcol_model_transfer.png
 
-The best-fit line through the ramp's code transitions gives the offset
-error, the gain error over the 32 codes of full scale and the INL, each
-counted positive where the channel reads high. The table below gives them
-at the sign-off corners, at the crossings of process, supply and passives,
-and at 85 C with tt at 1.08 V, ss at 1.32 V and ss at 1.08 V. They come
-from ``signoff sim`` runs of the model bench with VREF at 92 mV, on the
-extracted core with the schematic bias, DAC and comparator, at commit
-2c5f540. The ramp resolves 1/8 LSB, so the last column gives the gain error
-that the parameters give directly. It is no sign-off figure.
+The best-fit line through the model ramp's code transitions gives the
+offset error, the gain error over the 32 codes of full scale and the INL,
+each counted positive where the model reads high. The table below gives the
+model's figures, with parameters from a block run whose column is driven
+from a 50 Ohm source, at the sign-off corners, at the crossings of process,
+supply and passives, and at 85 C with tt at 1.08 V, ss at 1.32 V and ss at
+1.08 V. They come from ``signoff sim`` runs of the model bench with VREF at
+92 mV, on the extracted core with the schematic bias, DAC and comparator, at
+commit 2c5f540. The ramp resolves 1/8 LSB, so the last column gives the gain
+error that the parameters give directly. It is no sign-off figure.
 
 .. list-table::
    :header-rows: 1
@@ -523,12 +524,17 @@ that the parameters give directly. It is no sign-off figure.
      - 0.060
      - -0.38
 
-The gain error stays within 0.73 LSB at full scale. It is highest at ss
-with bcs passives, where the capacitor ratio is high and the part of the
-comparator nodes' capacitance that is MOS and wire does not follow the MIM
-corner. It is most negative at ss, 1.08 V and 85 C, where the CDS stage settles
-with a time constant of 9.7 ns against 8.0 ns at typical, because the
-input pair's transconductance falls with temperature at a fixed current.
+The model's gain error stays within 0.73 LSB at full scale. With the bench
+pixel and its 1 pF column the channel reads lower at 85 C. At ss, 1.08 V and
+85 C the convert bench read 61.88 mV as 29. That reading comes from a
+``signoff sim`` run of the bench at commit 4f27bad, with the drawn core
+extracted and the other blocks on their schematics. The model's gain error
+is highest at ss with bcs passives, where the capacitor ratio is high and
+the part of the comparator nodes' capacitance that is MOS and wire does not
+follow the MIM corner. It is most negative at ss, 1.08 V and 85 C, where the
+CDS stage settles with a time constant of 9.7 ns against 8.0 ns at typical,
+because the input pair's transconductance falls with temperature at a fixed
+current.
 
 The ramp bench converts its 32 inputs on transistors and on the model with
 that corner's parameters. The figure below, from the CI run of commit

@@ -263,3 +263,24 @@ The row below covers two statements of the datasheet's conversion timing.
      - Minor
      - Section 5.1 names both limits.
      - No bench
+
+6. Review of the datasheet's linearity table
+============================================
+
+The row below covers the gain-error figures of datasheet section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - Section 7 gave the model's full-scale gain error as the channel's.
+       With the bench pixel at ss, 1.08 V and 85 C the channel reads lower.
+     - Minor
+     - Section 7 names the model and the convert bench's reading.
+     - No bench
