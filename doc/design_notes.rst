@@ -589,6 +589,14 @@ by ``signoff run signoff/cds.toml --only drc,lvs``, ``signoff extract`` and
        divide the signal on the floating Cc.
      - HOLD and clamp switches next to Cc (21 and 18 fF). The codes now read
        2, 12, 24 against 3, 12, 23, still open.
+   * - TopVia2 lay partly off TopMetal2 at 18 capacitor top plates (TV2.d).
+     - Each TopMetal2 strap ended at the centre of its last via.
+     - Straps reach 1.0 um past that centre, 0.55 um past the via.
+       ``layout/torcol_cds.py`` stops when a via lies partly off either
+       metal it joins.
+
+The sign-off's DRC does not show the TopVia2 failure, because its TV2.d
+enclosure check does not flag a via that crosses its metal's edge.
 
 20. Crossings
 =============

@@ -30,6 +30,14 @@ LAYERS = {
     "top1":    (126, 0),  "topvia2": (133, 0),  "top2":    (134, 0),
     "m3pin":   (30, 2),   "m3text":  (30, 25),
 }
+VIA_LANDINGS = [
+    ("via1",    "metal1", "metal2"),
+    ("via2",    "metal2", "metal3"),
+    ("via3",    "metal3", "metal4"),
+    ("via4",    "metal4", "metal5"),
+    ("topvia1", "metal5", "top1"),
+    ("topvia2", "top1",   "top2"),
+]
 
 VIA       = 0.19     # Via1 to Via4
 PAD_X     = 0.29     # via pad across, 0.05 endcap
@@ -520,7 +528,7 @@ def build():
                         flip(x + unit + gap / 2, 0), guard_y + 0.15)
             if actives:
                 box(caps_cell, "top2", flip(x_stack - 1.0, 0), y + unit / 2 - 1.0,
-                    flip(actives[-1] + unit / 2, 0), y + unit / 2 + 1.0)
+                    flip(actives[-1] + unit / 2 + 1.0, 0), y + unit / 2 + 1.0)
         rows_active = [r for r, spec in enumerate(MAIN_HALF) if spec.replace("-", "").strip()]
         box(caps_cell, "top2", flip(x_stack - 1.0, 0), rows_active[0] * pitch + unit / 2,
             flip(x_stack + 1.0, 0), rows_active[-1] * pitch + unit / 2)
@@ -554,7 +562,7 @@ def build():
             cap_unit(caps_cell, size, x, cmfb_y)
             centre = x + size / 2
             square(caps_cell, "topvia2", centre, cmfb_y + size / 2, 0.9)
-            box(caps_cell, "top2", centre - 1.0, 1.0, centre + 1.0, cmfb_y + size / 2)
+            box(caps_cell, "top2", centre - 1.0, 1.0, centre + 1.0, cmfb_y + size / 2 + 1.0)
             top_stack(caps_cell, centre, 1.0)
             drops.append((top_net, centre, 1.0))
             drops.append((bottom, flip(x_cap + 0.6, 0), cmfb_y + 0.8))
@@ -571,7 +579,7 @@ def build():
         drops.append((bottom, flip(held_x, 0), hold_y + 0.8))
         centre_y = hold_y + hold_w / 2
         square(caps_cell, "topvia2", flip(x_hold + hold_w / 2, 0), centre_y, 0.9)
-        box(caps_cell, "top2", flip(plate_x - 1.0, 0), centre_y - 1.0, flip(x_hold + hold_w / 2, 0), centre_y + 1.0)
+        box(caps_cell, "top2", flip(plate_x - 1.0, 0), centre_y - 1.0, flip(x_hold + hold_w / 2 + 1.0, 0), centre_y + 1.0)
         top_stack(caps_cell, flip(plate_x, 0), centre_y)
         drops.append((top_net, flip(plate_x, 0), centre_y))
 
@@ -594,7 +602,7 @@ def build():
         pins[0].append({"net": bottom, "x": x + 0.6, "y": low_y + w - 0.8, "dir": 1, "cap": "low"})
         stack_y = w + 2.8
         square(low_cell, "topvia2", x + w / 2, w / 2, 0.9)
-        box(low_cell, "top2", x + w / 2 - 1.0, w / 2, x + w / 2 + 1.0, stack_y)
+        box(low_cell, "top2", x + w / 2 - 1.0, w / 2 - 1.0, x + w / 2 + 1.0, stack_y)
         top_stack(low_cell, x + w / 2, stack_y)
         pins[0].append({"net": top_net, "x": x + w / 2, "y": low_y + stack_y, "dir": 1, "cap": "low"})
         x += w + 3.0
@@ -792,6 +800,7 @@ def build():
         box(top, "m3pin", x - 0.3, ty - WIRE / 2, x + 0.3, ty + WIRE / 2)
         top.shapes(LI["m3text"]).insert(db.DText(port, db.DTrans(x, ty)))
 
+    landed(top)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     box_um = top.dbbox()
@@ -819,6 +828,19 @@ def check(wires, layer):
                 break
             if net != other and min(c, d) - 0.51 < max(a, b) and min(a, b) - 0.51 < max(c, d):
                 raise SystemExit("%s short at x=%.2f: %s %.2f to %.2f, %s %.2f to %.2f" % (layer, x, net, a, b, other, c, d))
+
+
+
+def landed(cell):
+    # The kit's enclosure rules miss a via that hangs off its metal: stop here.
+    for via, below, above in VIA_LANDINGS:
+        cuts = db.Region(cell.begin_shapes_rec(LI[via])).merged()
+        for metal in (below, above):
+            bare = cuts - db.Region(cell.begin_shapes_rec(LI[metal])).merged()
+            if not bare.is_empty():
+                centre = next(iter(bare.each())).bbox().center().to_dtype(layout.dbu)
+                raise SystemExit("%s off %s in %d places, first at (%.3f, %.3f)"
+                                 % (via, metal, bare.count(), centre.x, centre.y))
 
 
 build()

@@ -148,7 +148,7 @@ The commands below are run from the project root.
 |------------------|--------|
 | `make channel`   | Builds the sequencer, runs the convert bench at typical and prints the input, the code and the expected code of each conversion |
 | `make layout`    | Builds `build/gds/torcol_cds.gds` from the layout script |
-| `make check`     | Runs the short tests of the project's measurement scripts, the benches' sourced control files, the flow's report reader and the model's parameter extraction |
+| `make check`     | Runs the short tests of the project's measurement scripts, the benches' sourced control files, the flow's report reader, the model's parameter extraction and the layout's via landing check |
 | `make crossings` | Runs the startup, stability, switches, convert and model benches at the crossings of `crossings/torcol_crossings.toml` (outside CI) |
 | `make test`      | Builds the sequencer, its kit-cell netlist and the layout, runs `make check`, then `signoff run` on every configuration in `signoff/` |
 | `sh rtl/torcol_logic.sh` | Runs the sequencer's self-checking bench and reset test in Icarus, in `build/logic` |
