@@ -199,7 +199,7 @@ back. VALID stays low until the first code is delivered.
 =============================
 
 The table below gives the figures of the sign-off run in the clean-clone CI
-run of commit 8841ba7, with ``../shared`` beside it and VREF at 92 mV. Each
+run of commit 25779bf, with ``../shared`` beside it and VREF at 92 mV. Each
 line names its bench and the netlist it ran: M for the real-number model with
 parameters from block runs on the extracted core, S for schematics, E for the
 channel with the drawn core extracted (capacitance only) and the other blocks
@@ -248,9 +248,9 @@ corner with the temperature raised to 85 C.
    * - Column step spread on the same ramp (project row)
      - ramp
      - 5%
-     - 2.95%
+     - 2.53%
      - 2.25%
-     - 3.82%
+     - 3.88%
      - E
    * - Full-scale DNL, 256-step ramp
      - model
@@ -304,7 +304,7 @@ corner with the temperature raised to 85 C.
    * - Input-referred offset, sigma of 30 fixed-seed samples
      - offset
      - 2 mV
-     - 1.112
+     - 1.107
      -
      -
      - E
@@ -396,7 +396,7 @@ corner with the temperature raised to 85 C.
 The switches and stability benches run the switches, drivers and loop on their
 schematics, and the stability bench adds the core's extracted wire loads as
 cparasitic. The offset samples have a mean of -0.31 mV and lie on a grid of at
-most 0.158 mV at the input. The stretch goals are a noise of 400 uV, met, and
+most 0.157 mV at the input. The stretch goals are a noise of 400 uV, met, and
 a wake of 200 ns, not met. The column step spread is a project row that
 measures the ramp's own column steps, which the ramp deck simulates at reltol
 1e-4. The power-down current splits at fast into 39.9 nA for the logic behind
@@ -411,7 +411,7 @@ conversion, the comparator node's division, the offset, the amplify time
 constant, each DAC bit's step and the wake time from one run of the
 extracted core with the bias, DAC and comparator at each corner. The table
 below gives the parameters from the model bench in the CI run of commit
-8841ba7.
+25779bf.
 
 .. list-table::
    :header-rows: 1
@@ -447,14 +447,14 @@ below gives the parameters from the model bench in the CI run of commit
 
 The gain from column to comparator node is 2.247, 2.269 and 2.215, so one LSB
 of 2 mV moves the node by 4.49, 4.54 and 4.43 mV against a DAC unit of 4.45,
-4.53 and 4.36 mV. In the CI run of commit 8841ba7 the ramp's transistor and
-model codes differed by one in 9 of the 32 conversions at typical and 5 at
-fast, the transistor code being the lower, and in 4 at slow, the transistor
+4.53 and 4.36 mV. In the CI run of commit 25779bf the ramp's transistor and
+model codes differed by one in 7 of the 32 conversions at typical and 4 at
+fast, the transistor code being the lower, and in 3 at slow, the transistor
 code being the higher.
 
 The real-number model then converts a ramp of 256 column steps, 0.25 mV
 apart, across the full scale. The figure below, drawn from the CI run of
-commit 8841ba7 at 92 mV, shows its transfer at typical and its DNL at each
+commit 25779bf at 92 mV, shows its transfer at typical and its DNL at each
 corner.
 
 .. image:: torcol_model_transfer.png
@@ -538,7 +538,7 @@ current.
 
 The ramp bench converts its 32 inputs on transistors and on the model with
 that corner's parameters. The figure below, from the CI run of commit
-8841ba7, shows both.
+25779bf, shows both.
 
 .. image:: torcol_agreement.png
 
@@ -550,7 +550,7 @@ channel then draws 0.490 uA at fast, 1.32 V and 85 C. Raise PWR_ON and restart
 the clock to wake. The clock may start late, and the first conversion starts
 eleven clock cycles after the synchroniser has passed PWR_ON. Every conversion
 starting 500 ns or more after PWR_ON gives the steady code at every corner,
-and in the CI run of commit 8841ba7 every conversion from 250 ns on did. The
+and in the CI run of commit 25779bf every conversion from 250 ns on did. The
 figure below shows the codes of the wake bench's five wakes at typical, one
 line for each delay of the clock.
 
@@ -584,9 +584,9 @@ code at zero.
    128 and 192 mV). The expected codes are R + 8, R + 16 and R + 24, each
    within 1 LSB.
 
-In the tester bench of the CI run of commit 8841ba7 the reference code R was
+In the tester bench of the CI run of commit 25779bf the reference code R was
 4, and the three steps gave 12, 20 and 28, at typical, slow and fast alike. At
-the slow corner with 85 C they gave 12, 19 and 27.
+the slow corner with 85 C they gave 12, 20 and 27.
 
 The conversion boundaries follow from PWR_ON. The first conversion starts on
 the thirteenth rising clock edge after PWR_ON rises, two for the synchroniser,
@@ -599,7 +599,7 @@ ten cycles.
 The CDS core with its OTA, CMFB, switches, drivers and capacitor arrays is
 drawn from kit PCells by ``layout/torcol_cds.py``. It measures 127.3 by 291.4
 um (37,095 um2) and passes KLayout DRC and netgen LVS in the CI run of commit
-8841ba7. The figure below shows it.
+25779bf. The figure below shows it.
 
 .. image:: torcol_cds_layout.png
 

@@ -830,7 +830,6 @@ def check(wires, layer):
                 raise SystemExit("%s short at x=%.2f: %s %.2f to %.2f, %s %.2f to %.2f" % (layer, x, net, a, b, other, c, d))
 
 
-
 def landed(cell):
     # The kit's enclosure rules miss a via that hangs off its metal: stop here.
     for via, below, above in VIA_LANDINGS:

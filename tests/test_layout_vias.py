@@ -21,7 +21,7 @@ FAULT = os.path.join(ROOT, "tests", "faults", "layout_topvia2_overhang.patch")
 # -----------------------------------------------------------------------------
 
 def build_copy(patch=None):
-    """Build the layout in a copy of the sources and return (result, gds)."""
+    """Build the layout in a copy of the sources and return (result, written)."""
     folder = tempfile.mkdtemp()
     try:
         for part in ("layout", "cells"):

@@ -19,7 +19,7 @@ capacitor in its own driver, so no rail above VDD is needed.
 
 The table below gives the figures of the sign-off rows. Each comes from the
 `signoff run` of `signoff/torcol.toml` that `bash .ci/run` started in a clean
-clone of commit 8841ba7 with `../shared` beside it. That run ended in SIGNOFF
+clone of commit 25779bf with `../shared` beside it. That run ended in SIGNOFF
 PASS. The convert, ramp, tester, injection, offset, noise, power, wake and
 startup benches run on the extracted core (E). The switches bench runs the
 switches and drivers from their schematics (S), and the stability bench opens
@@ -34,11 +34,11 @@ two hot rows run the slow corner with the temperature raised to 85 C.
 |---|---|---|---|---|---|---|---|
 | conversion_typical | convert.code_error | 0 LSB | 0 | | | E | met |
 | conversion | convert.code_error | 1 LSB | 0 | 0 | 0 | E | met |
-| convert_inputs (project) | convert.input_margin_lsb | 0.4 LSB min | 0.450 | 0.474 | 0.457 | E | met |
+| convert_inputs (project) | convert.input_margin_lsb | 0.4 LSB min | 0.448 | 0.474 | 0.458 | E | met |
 | conversion_hot (project) | convert.code_error, 85 C | 1 LSB | | 1 | | E | met |
 | codes_present | ramp.missing_codes | 0 | 0 | 0 | 0 | E | met |
 | monotonic | ramp.reversals | 0 | 0 | 0 | 0 | E | met |
-| ramp_steps (project) | ramp.step_spread_pct | 5% | 2.95 | 2.25 | 3.82 | E | met |
+| ramp_steps (project) | ramp.step_spread_pct | 5% | 2.53 | 2.25 | 3.88 | E | met |
 | dnl | model.dnl_lsb | 0.5 LSB | 0.125 | 0.125 | 0.125 | M | met |
 | model_agreement | ramp.code_diff | 1 code | 1 | 1 | 1 | M, E | met |
 | tester_steps | tester.step_error | 1 LSB | 0 | 0 | 0 | E | met |
@@ -68,7 +68,7 @@ the logic behind its header (39.9 nA), the always-on isolation cells
 (53.8 nA), the analog blocks with the clock buffer (353.9 nA) and the IBIAS
 pin (42.7 nA). The analog branch is over its 300 nA budget line and the
 total is within the limit. The 30 offset samples have a mean of -0.31 mV and
-fall on a grid of at most 0.158 mV at the input. The stretch row
+fall on a grid of at most 0.157 mV at the input. The stretch row
 noise_stretch (400 uV) is met at 362.0 uV, and wake_stretch (200 ns) is not,
 since the first conversion starts 250 ns after PWR_ON. The flow and logic rows
 sit at the typical corner because the flow times its own slow and fast
@@ -96,44 +96,44 @@ extracted core. That run ended in SIGNOFF OPEN, with only core_startup open.
 | Area | 37,095 um2 (127.3 by 291.4 um) |
 | core_startup | 465, 425 and 475 ns at typical, slow and fast, limit 500 ns, pending until the bias, DAC and comparator are drawn |
 | Planted fault `layout_gate_via_mirror` | caught by LVS |
+| Planted fault `layout_topvia2_overhang` | stops the layout script in `make check` |
 
 ![Drawn CDS core](doc/torcol_cds_layout.png)
 
 ## 3. Run time
 
-The clean-clone CI run of commit d678cc6 took 2857 s (47.6 minutes) on eight
+The clean-clone CI run of commit 25779bf took 2163 s (36.1 minutes) on eight
 cores, against the aim of 30 minutes, which is not met. The whole of
-`bash .ci/run` used 16,774 s of user CPU and 80 s of system CPU. Its sign-off
-figures are the same as those of the run of commit 8841ba7 in section 1, at
-the worst corner of each row, which is what its report holds. Each ngspice run
-uses one thread. The two configurations run side by side, so the machine ran
-more runs than it has cores for most of the time. The table below gives the
-seconds of each run from the time stamps of its run folder. They count time
-shared with the other runs, so they are an upper bound on each run's CPU
-seconds, and they add up to 16,417 s for the channel and 502 s for the drawn
-core. The ramp deck runs at reltol 1e-4 (design notes, section 31) and the
-power deck at reltol 3e-4 (section 37.4). The power bench started about
-1070 s into the channel's sign-off and ended it.
+`bash .ci/run` used 11,281 s of user CPU and 68 s of system CPU. Section 1
+gives its sign-off figures. Each ngspice run uses one thread. The two
+configurations run side by side, so the machine ran more runs than it has
+cores for most of the time. The table below gives the seconds of each run
+from the time stamps of its run folder. They count time shared with the
+other runs, so they are an upper bound on each run's CPU seconds, and they
+add up to 10,945 s for the channel and 372 s for the drawn core. The ramp
+deck runs at reltol 1e-4 (design notes, section 31) and the power deck at
+reltol 3e-4 (section 37.4). The power bench started about 670 s into the
+channel's sign-off and ended it at 1979 s.
 
 | Bench | Simulated time | Typical | Slow | Fast |
 |---|---|---|---|---|
-| convert | 1.61 us | 238 s | 224 s | 250 s |
-| convert at 85 C | 1.61 us | | 192 s | |
-| ramp (block run, 32 conversions and the model) | 1.02 us and 7.82 us | 1158 s | 1115 s | 1212 s |
-| model (block run and the model) | 1.02 us | 90 s | 77 s | 92 s |
-| tester | 2.29 us | 327 s | 293 s | 317 s |
-| tester at 85 C | 2.29 us | | 296 s | |
-| injection | 1.0 us | 137 s | 140 s | 142 s |
-| offset, 30 samples | 0.91 us of the core each | 3292 s (110 s a sample) | | |
-| noise | .noise at 85 C | | 33 s | |
-| power | 1.745 us | 1611 s | | 1597 s |
-| wake | 7.81 us | 892 s | 862 s | 921 s |
-| switches | 0.48 us | 74 s | 90 s | 73 s |
-| startup | 0.8 us | 130 s | 128 s | 111 s |
-| stability | AC | 35 s | 48 s | 38 s |
-| flow | routed sequencer | 175 s | | |
-| logic | Icarus | 7 s | | |
-| startup of `signoff/cds.toml` | 0.8 us | 179 s | 148 s | 175 s |
+| convert | 1.61 us | 156 s | 149 s | 182 s |
+| convert at 85 C | 1.61 us | | 109 s | |
+| ramp (block run, 32 conversions and the model) | 1.02 us and 7.82 us | 758 s | 708 s | 828 s |
+| model (block run and the model) | 1.02 us | 44 s | 40 s | 49 s |
+| tester | 2.29 us | 214 s | 199 s | 188 s |
+| tester at 85 C | 2.29 us | | 184 s | |
+| injection | 1.0 us | 75 s | 92 s | 77 s |
+| offset, 30 samples | 0.91 us of the core each | 2018 s (67 s a sample) | | |
+| noise | .noise at 85 C | | 18 s | |
+| power | 1.745 us | 1293 s | | 1299 s |
+| wake | 7.81 us | 573 s | 518 s | 589 s |
+| switches | 0.48 us | 56 s | 50 s | 59 s |
+| startup | 0.8 us | 77 s | 87 s | 83 s |
+| stability | AC | 24 s | 22 s | 18 s |
+| flow | routed sequencer | 104 s | | |
+| logic | Icarus | 4 s | | |
+| startup of `signoff/cds.toml` | 0.8 us | 116 s | 126 s | 130 s |
 
 In `signoff sim` runs with fewer runs than cores, the convert bench took
 about 100 s at typical, about 12 s per 200 ns conversion period, against the
